@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------
+# Makefile              Build, test and tap codes of the equalizer
+# ----------------------------------------------------------------------
+
+PYTHON     ?= python3
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER     ?= typical
+TARGET_GHZ ?= 5
+CORNERS    := typical slow fast
+
+.PHONY: all logic test pytest signoff codes plots clean
+
+all: logic
+
+# ----------------------------------------------------------------------
+# Logic: simulation image for d_cosim and gate netlist
+# ----------------------------------------------------------------------
+
+logic:
+	$(MAKE) -C logic
+
+# ----------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1; \
+	    code=$$?; \
+	    cat build/signoff_$$(basename $$config .toml).log; \
+	    [ $$code -eq 0 ] || status=$$code; \
+	    tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	exit $$status
+
+# ----------------------------------------------------------------------
+# Tap codes for a notch
+# ----------------------------------------------------------------------
+
+codes: all
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	    *) echo "error: unknown corner '$(CORNER)'; choose one of: $(CORNERS)" >&2; exit 2;; esac
+	@$(PYTHON) -c "import sys; t = float('$(TARGET_GHZ)'); sys.exit(0 if 4 <= t <= 6 else 'error: notch target $(TARGET_GHZ) GHz lies outside 4 to 6 GHz')"
+	NOTCH_TARGETS_GHZ=$(TARGET_GHZ) signoff sim signoff/equalizer.toml notch --corner $(CORNER)
+
+clean:
+	rm -rf build
+	$(MAKE) -C logic clean
+
+# ----------------------------------------------------------------------
+# Datasheet plots from the last sign-off run
+# ----------------------------------------------------------------------
+
+plots:
+	$(PYTHON) -m doc.plots

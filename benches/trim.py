@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------
+# trim.py               Offset trim on one mismatch sample
+# ----------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import deck
+from benches.headroom import notch_codes
+from model import ngspice
+from model.fit import TAPS
+from model.measure import MeasureError, offset_mv
+from model.session import Session
+from model.trim import wake_trim
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "circuits" / "equalizer_core.sp"
+LOAD = ROOT / "benches" / "limamp_load.sp"
+
+SEGMENT = 7e-9
+STROBE_AT = 3e-9
+READ_BEFORE_END = 0.5e-9
+SETTLED_BEFORE_STROBE = 0.2e-9
+
+
+class Bench:
+    """One transient, halted at the end of every decision.
+
+    A decision is a segment: the codes change where the previous segment
+    halted, the strobe rises STROBE_AT into it, and the comparator is read
+    just before it ends. Halting instead of starting a new transient saves
+    an operating point a decision.
+    """
+
+    def __init__(self, folder, vdig):
+        header, netlist = ngspice.header_and_netlist()
+        self.vdig = vdig
+        self.session = Session(folder / "trim.log")
+        strobe = "pulse(0 {vdig} %g 100p 100p %g %g)" % (
+            STROBE_AT, SEGMENT - STROBE_AT + SETTLED_BEFORE_STROBE, SEGMENT)
+        text = (deck.title("trim decisions") + deck.includes(header, netlist, CORE, LOAD)
+                + deck.SUPPLIES + deck.driver(ac=False) + deck.core([0] * TAPS)
+                + deck.CONTROL_OPTIONS)
+        before = text
+        text = text.replace("vclk   strobe 0 dc 0", "vclk   strobe 0 " + strobe)
+        if text == before:
+            raise MeasureError("core deck has no strobe source to replace")
+        self.session.load(text)
+        self.segments = []
+
+    def alter(self, lines):
+        for line in lines.splitlines():
+            self.session.command(line)
+
+    def run_segment(self, codes, trim, swap):
+        self.alter("".join(deck.alter_code("c%d" % k, c, self.vdig) for k, c in enumerate(codes)))
+        self.alter(deck.alter_code("t", trim, self.vdig))
+        self.session.command("alter vswap dc=%g" % (self.vdig if swap else 0.0))
+        index = len(self.segments)
+        stop = (index + 1) * SEGMENT - READ_BEFORE_END
+        self.session.command("stop when time = %g" % stop)
+        self.session.halt_command("tran 20p %g 0 500p" % (40 * SEGMENT) if index == 0 else "resume")
+        if abs(self.session.vector("time")[-1] - stop) > 1e-12:
+            raise MeasureError("transient did not halt at %g s" % stop)
+        self.segments.append({"codes": list(codes), "trim": trim, "swap": swap})
+        return self.session.vector("cmp_q")[-1]
+
+    def decide(self, codes, trim, swap):
+        answer = self.run_segment(codes, trim, swap)
+        if 0.2 * self.vdig < answer < 0.8 * self.vdig:
+            raise MeasureError("comparator undecided at %.3f V for code %d" % (answer, trim))
+        return 1 if answer > self.vdig / 2 else 0
+
+    def output(self, index):
+        """Output offset in segment index, just before its strobe."""
+        at = index * SEGMENT + STROBE_AT - SETTLED_BEFORE_STROBE
+        time = self.session.vector("time")
+        out = self.session.vector("out_p") - self.session.vector("out_n")
+        return float(np.interp(at, time, out))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdig = float(os.environ.get("SIGNOFF_VDIG", "1.2"))
+    loaded = notch_codes()
+    bench = Bench(folder, vdig)
+    result = wake_trim(lambda code, swap: bench.decide([0] * TAPS, code, swap),
+                       lambda code, swap: bench.decide(loaded, code, swap))
+
+    # the working output: codes loaded, before and after the trim
+    untrimmed = next(i for i, s in enumerate(bench.segments)
+                     if s["codes"] == loaded and s["trim"] == 0 and not s["swap"])
+    bench.run_segment(loaded, result["final"], 0)
+    before = bench.output(untrimmed)
+    after = bench.output(len(bench.segments) - 1)
+    for name in ("first", "second", "third", "final"):
+        print("trim_%s_code = %d" % (name, result[name]))
+    print("decisions = %d" % (len(bench.segments) - 1))
+    print("offset_untrimmed_mv = %.3f" % offset_mv(before, 0.0))
+    print("offset_trimmed_mv = %.3f" % offset_mv(after, 0.0))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, ngspice.SimulationError) as err:
+        print("trim: %s" % err, file=sys.stderr)
+        sys.exit(1)

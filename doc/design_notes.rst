@@ -1,0 +1,153 @@
+..
+   ----------------------------------------------------------------------
+   design_notes.rst      Design failures, their causes and fixes
+   ----------------------------------------------------------------------
+
+============
+Design notes
+============
+
+Each entry below is a failure met while the first cut was designed and
+assembled, with its cause and the fix that was made. Figures come from
+``signoff sim`` runs of the named bench at the typical corner unless another
+corner is named.
+
+1 Delay line
+============
+
+1.1 Stage inverted
+   The first stage netlist gave -180 degrees a stage. The series-pair
+   collectors were crossed onto the shunt pair. Q1p's collector now drives
+   ``shunt_p``.
+
+1.2 Peaking from CE
+   With CE of 20 fF in the stage and 24 fF in the buffer, the emitter zero
+   sat near 9 to 12 GHz and gave 5 to 6 dB of peaking. CE is now 2 fF in the
+   stage and 6 fF in the buffer.
+
+1.3 Tail capacitance on the emitters
+   Two 1 mA HV NMOS tails loaded each emitter with 10 to 50 fF, as much as the
+   CE needed. RE is split around one tail, so the tail's drain sits on a
+   common-mode node.
+
+1.4 Buffer input pair near the VCE floor
+   The input pair's VCE is VBE less the load drop's excess over 0.3 V less
+   the swing, which gave 0.570 V at the slow corner and 85 C with a 400 ohm
+   load. The load is 380 ohm and RE/2 is 350 ohm, which gives 0.593 V.
+
+1.5 Too little delay for a deep notch
+   At 9.2 ps a stage the codes that null 4 GHz leave only 0.18 of a full tap
+   at 300 MHz even in an ideal filter. More CF alone over-damped the shunt
+   loop, so four stages lost whole-circuit bandwidth quickly (8.49 GHz at
+   typical and 7.40 GHz at the slow corner, both at 85 C). A tap capacitor
+   CT of 19 fF lowers the loop's natural frequency and CF of 4.3 fF brings
+   its Q back to a Bessel-like value, which gives about 12 ps a stage with
+   9.4 GHz left at the slow corner and 85 C. CE stays at the smallest MIM,
+   because its zero near 120 GHz only costs delay.
+
+1.6 Line bench probing a port
+   The line bench's power-down section read a stage's input through the
+   stage's port name, which ngspice cannot probe. It reads the net of the
+   level above.
+
+1.7 Stray bench source
+   An unused 500 uA source in the line bench showed as 500 uA of power-down
+   current. It was removed.
+
+2 Taps, summer and DACs
+=======================
+
+2.1 Weight law crushed by quad degeneration
+   With 3 VT of degeneration on the quad and the same drop on the diodes,
+   code 8 gave 9 % of full weight instead of 26 %. Degeneration makes the
+   quad split a signal current by its small-signal emitter impedances, not
+   by its DC current ratio, so the weight follows x / (1 + K (1 - x^2)) in
+   the DAC fraction x. The degeneration is now 2 VT, which keeps the worst
+   untrimmed feedthrough at 29.3 dB over 10 samples at every corner (the
+   feedthrough bench), and every code's weight is fitted.
+
+2.2 Level shift lost gain and bandwidth
+   The 0.75 mA sink under the level-shift resistor put about 90 fF and its
+   output resistance on the shift, for 13 % loss at DC and 1.4 GHz of
+   bandwidth. The sink is cascoded, runs at 0.5 mA, and the 1 kohm shift
+   resistor has 1 pF across it.
+
+2.3 Bias mirrors floating
+   The mirror diodes in the tap and summer sat on an inner node instead of
+   the ``ib`` port, so the block was unbiased. They were rewired to ``ib``.
+
+3 Bias, comparator and logic
+============================
+
+3.1 Swap switches reversed
+   The comparator's swap PMOS were written with their terminals out of the
+   kit's order (d g s b). The input bases sat 0.66 V low and VCE reached
+   1.74 V. The terminals were reordered.
+
+3.2 Redirection in a control block
+   In an ngspice control block, ``let x = a > b`` takes ``>`` as output
+   redirection, which wrote a stray file and spoiled the decisions. The
+   comparison is written with ``gt``.
+
+3.3 Double clock edges through the bridge
+   An adc_bridge with in_low below in_high has an unknown band, so every
+   clock edge passed through X, which Icarus counted as two rising edges.
+   The sequence ran in 43 cycles instead of 87. in_low and in_high are both
+   0.6 V.
+
+3.4 Reset at time zero
+   An asynchronous clear that is low from time zero gives the event-driven
+   simulator no falling edge, so the flip-flops stay unknown. Every bench
+   asserts the clear after time zero. Silicon is level-sensitive and is not
+   affected.
+
+3.5 Cell models in Icarus and Yosys
+   The kit's whole cell Verilog gives about 200 Icarus warnings, and Yosys
+   cannot parse it. Only the clock-gate model is taken for simulation, and
+   synthesis writes its SPICE netlist through blackbox stubs made from the
+   kit's SPICE subcircuit headers, with the supplies appended.
+
+4 Assembly and benches
+======================
+
+4.1 Line schematic without its stage
+   signoff reads one file a cell, so the delay line's schematic lacked the
+   stage it instantiates. ``delay_stage`` is listed as a cell of its own.
+
+4.2 Notch bench too slow
+   The first notch bench solved a new operating point for every tap code.
+   Each needed about 530 Newton iterations through dynamic gmin stepping
+   (4.6 s), and the bench passed its 20 minute limit. The code is now one
+   swept source decoded into bit levels, every magnitude is walked in one
+   DC sweep, and at a corner without mismatch one tap stands for all five.
+
+4.3 Shallow notch from a small low-frequency gain
+   With 9.2 ps a stage, the codes that null 4 to 6 GHz leave only 0.04 to
+   0.1 of gain at 300 MHz, against 0.47 for one full tap. A model error of
+   1.3 % of a full tap then limits the notch to 17.7, 22.2 and 23.4 dB at
+   4, 5 and 6 GHz. Two causes were found: the tap's phase moves with its
+   weight, which a model of weight times one response misses (4 degrees at
+   code 16), and the short delay. The tap model now carries the weight
+   compression as a function of frequency, and the search ranks codes by
+   depth with the model's own uncertainty added to the residue.
+
+4.4 Newton never converges without gmin stepping
+   Every block reached its operating point only through dynamic gmin
+   stepping, and every step of a DC sweep fell back to it too. The kit's
+   PSP build for ngspice has no voltage limiting, so current-fed diode
+   nodes and flipped logic inputs throw Newton's iterates to NaN, and the
+   npn self-heating node then fails on the NaN. No circuit change cures it.
+   ``itl2=15`` makes failing steps give up sooner, which took one tap sweep
+   from 29 s to 17 s. ``noopiter`` saved a little more but lost the direct
+   attempt that the cold corner's operating point needs, so it is not used.
+
+4.5 Trim decisions each paid an operating point
+   A decision run as its own transient spent 8 of its 13.5 s on the
+   operating point. The trim bench runs one transient and halts it at the
+   end of every decision, where the next codes are set.
+
+4.6 Whole-circuit transients with a data pattern
+   A 600 ns transient with a 2.5 GHz input and the logic's gates had not
+   finished after 13 minutes, because the input edges force picosecond
+   steps through about 4000 MOS devices. Supply current hardly depends on
+   the signal, so the power benches park the input.

@@ -1,0 +1,163 @@
+..
+   ----------------------------------------------------------------------
+   design_review.rst     Review findings against the architecture
+   ----------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Method
+========
+
+The architecture was read against the specification before any circuit was
+designed. Each finding below is a concrete failing case, worked by hand with
+the kit's model figures at the worst corner. No simulation was run for the
+review itself. The last column names the bench or test that must show the fix
+holds once the part exists.
+
+2 First review
+==============
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - One-emitter quad and diode devices give a tap 8.7 % rms of weight at
+       code 0, against 5 % for 26 dB, because the kit spreads every npn13G2
+       instance by 10 % of area.
+     - serious
+     - Four separate instances to each quad device and each diode, quad
+       degeneration of about 3 VT matched at the diodes.
+     - feedthrough bench, 10 samples a corner
+   * - DR-2
+     - Comparator and output followers add 3.7 to 4.4 mV rms each outside the
+       trim loop, and the untrimmed offset overran a 28 mV range.
+     - serious
+     - No output followers, comparator on the load node with four instances
+       a side, a second search with swapped inputs, 1.6 mV steps and a
+       50 mV range.
+     - trim bench, 10 samples a corner
+   * - DR-3
+     - At code 31 the conducting diode runs at 3 uA, so at the fast corner
+       and 85 C the quad's VCE falls to 0.38 V.
+     - serious
+     - Common-base bases 0.10 V below the rail, 0.30 V on the summer load,
+       three instances a side, every VBE taken at its own current.
+     - headroom bench at +31, -31 and the notch codes
+   * - DR-4
+     - A follower ahead of the input pair gives tap 0 and stage 1 the same
+       level, and the pair reached 1.71 V of VCE when cold.
+     - serious
+     - Pair on the pins, tap 0 on its loads, stage 1 from a follower.
+     - headroom bench, bandwidth bench
+   * - DR-5
+     - With 400 mVppd in, the series pair reached 1.535 V and the followers
+       1.525 V of VCE at -20 C.
+     - serious
+     - Input rated at 200 mVppd, 0.5 mA an instance, 0.15 V follower
+       collector drop, HV NMOS tails.
+     - hbt_vce row at both temperature ends
+   * - DR-6
+     - Bases on 450 and 90 ohm loads pulled to vss in power-down draw about
+       3.4 mA at the fast corner.
+     - serious
+     - Replaced by the fix of case 1 of the second review (loads stay on
+       vcc, tails off, VBE held at zero), which removes the switched rail.
+     - powerdown bench
+   * - DR-7
+     - A free-running 50 MHz clock costs 30 to 37 uA in power-down, and a pd
+       that acts only through the synchroniser leaves the analog running.
+     - serious
+     - pd forces pd_analog without the clock and gates the clock with the
+       kit's clock-gate cell. The powerdown bench simulates the logic's gates.
+     - powerdown bench, reset test, wake bench
+   * - DR-8
+     - Output followers reached 1.62 V with every tap at +31 and a long run
+       of ones.
+     - serious
+     - Followers removed. Every tap at +31, every tap at -31 and the notch
+       codes are checked.
+     - headroom bench
+   * - DR-9
+     - Ten samples of the 2 us transient at three corners cost 100 to 265
+       CPU minutes.
+     - serious
+     - Offsets come from short comparator decisions in the trim bench. The
+       long transient runs once a corner.
+     - CI wall time in the README
+   * - DR-10
+     - iref floats in power-down, which voids the run.
+     - minor
+     - pd shunts iref to vss.
+     - powerdown bench
+   * - DR-11
+     - A 28 GHz stage delays about 9 ps, not 12 to 18 ps, which lowers the
+       gain under a notch.
+     - minor
+     - Delay budgeted at 9 ps, and the model must match the transistors to
+       about 1 % of a full tap near the notch.
+     - notch bench
+   * - DR-12
+     - re and the diode currents bend the weight by up to 1.2 steps.
+     - minor
+     - Every code's weight comes from a DC sweep.
+     - notch bench
+   * - DR-13
+     - Bandwidth budgets were schematic figures, and extraction takes 15 to
+       20 %.
+     - minor
+     - Stage and tap targets are set for the extracted line.
+     - last_tap_bandwidth on the extracted line (pending until drawn)
+
+3 Second review
+===============
+
+A second reading of the plan found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In power-down the input pair's base-collector junctions conduct from
+       the pins into loads that hang from a rail pulled to vss.
+     - serious
+     - Loads stay on vcc, tails are off and a switch holds each VBE at zero.
+       Input-pin current is added to the power-down figure.
+     - powerdown bench
+   * - 2
+     - Loading the tap codes after a zero-weight trim brings the line's
+       offset back, about 8 mV rms at the output.
+     - serious
+     - A third search runs with the codes loaded and is corrected by the
+       comparator offset found by the first two.
+     - trim bench, logic bench
+   * - 3
+     - ready rises after a fixed count, so the wake-up row can pass with an
+       unsettled bias or a wrong trim.
+     - serious
+     - The wake time is the later of ready and the bias settling within
+       1 %, and the run carries a known output imbalance that the final
+       offset must null to 5 mV.
+     - wake bench
+   * - 4
+     - The search picks its own notch frequency, which favours 6 GHz, so a
+       notch at 4 GHz is never shown.
+     - serious
+     - The search takes a target. The notch figure is the worst depth over
+       targets of 4, 5 and 6 GHz, each measured at its target.
+     - notch bench

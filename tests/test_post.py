@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------
+# test_post.py          Figures of the decks from known data files
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import post
+from model.measure import MeasureError
+from model.ngspice import SimulationError, read_table
+
+
+def write(path, header, columns):
+    rows = np.column_stack(columns)
+    lines = [" ".join(header)] + [" ".join("%.9e" % x for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_bandwidth_of_a_known_pole(tmp_path, capsys):
+    freq = np.logspace(7, 11, 801)
+    h = 0.4 / (1 + 1j * freq / 8e9)
+    write(tmp_path / "bandwidth.dat", ["frequency", "h_re", "h_im"], [freq, h.real, h.imag])
+    post.bandwidth(tmp_path)
+    out = capsys.readouterr().out
+    figure = float(out.split("last_tap_ghz = ")[1].split()[0])
+    # 3.000 dB, not 3.010, so a shade under the pole
+    assert figure == pytest.approx(8 * (10 ** 0.3 - 1) ** 0.5, abs=0.002)
+
+
+def test_missing_or_garbled_data_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        post.bandwidth(tmp_path)
+    with pytest.raises(SimulationError):
+        post.wake(tmp_path, vdig=1.2)
+    (tmp_path / "power.dat").write_text("time i_vcc i_vdig\n0 1 x\n1 2 3\n")
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "power.dat", ["time", "i_vcc"])
+    (tmp_path / "power.dat").write_text("time i_vcc\n0 1\n1 2\n")
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "power.dat", ["time", "i_vdig"])
+
+
+def test_usage_error():
+    with pytest.raises(MeasureError):
+        post.main(["post", "nokit"])
+
+
+def test_wake_times_and_offset(tmp_path, capsys):
+    time = np.linspace(0, 3e-6, 30001)
+    release = 0.84e-6
+    # pd high until 20 ns, a pulse from 0.8 to 0.84 us
+    pd = np.where((time < 20e-9) | ((time > 0.8e-6) & (time < release)), 1.2, 0.0)
+    ready = np.where(time > release + 1.74e-6, 1.2, 0.0)
+    # supply current settles with a 100 ns time constant after the release
+    current = np.where(time < release, 0.0, -0.05 * (1 - np.exp(-(time - release) / 100e-9)))
+    out = np.full_like(time, 1.3e-3)
+    write(tmp_path / "wake.dat", ["time", "i_vcc", "v_out", "v_ready", "v_pd"],
+          [time, current, out, ready, pd])
+    post.wake(tmp_path, vdig=1.2)
+    text = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in text.splitlines())
+    assert float(figures["ready_us"]) == pytest.approx(1.74, abs=0.001)
+    # 1 % of 60 ns window averages: about 460 ns plus up to a window
+    assert 0.40 < float(figures["bias_settle_us"]) < 0.55
+    assert float(figures["wake_time_us"]) == pytest.approx(1.74, abs=0.001)
+    assert float(figures["final_offset_mv"]) == pytest.approx(1.3, abs=0.001)
+
+
+def test_wake_without_ready_fails(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    zero = np.zeros_like(time)
+    pd = np.where(time < 20e-9, 1.2, 0.0)
+    write(tmp_path / "wake.dat", ["time", "i_vcc", "v_out", "v_ready", "v_pd"],
+          [time, zero - 0.05, zero, zero, pd])
+    with pytest.raises(MeasureError):
+        post.wake(tmp_path, vdig=1.2)

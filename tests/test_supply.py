@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------
+# test_supply.py        Supply figures from known currents
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches.supply import current_figures, largest_vbe
+from model.measure import MeasureError
+
+TIME = np.linspace(0, 400e-9, 401)
+
+
+def test_active_power_ignores_the_start():
+    # 50 mA and 1 mA after a start-up spike in the first half
+    table = {"time": TIME, "i_vcc": np.where(TIME < 100e-9, -0.2, -0.05),
+             "i_vdig": np.full_like(TIME, -1e-3)}
+    figures = current_figures(table, "power", 3.3, 1.2)
+    assert figures["active_mw"] == pytest.approx(166.2, abs=0.01)
+    assert figures["vcc_current_ma"] == pytest.approx(50.0)
+
+
+def test_powerdown_counts_the_input_pins():
+    table = {"time": TIME, "i_vcc": np.full_like(TIME, -2e-6), "i_vdig": np.full_like(TIME, -0.5e-6),
+             "i_in": np.full_like(TIME, 3e-6)}
+    figures = current_figures(table, "powerdown", 3.3, 1.2)
+    assert figures["pd_current_ua"] == pytest.approx(5.5)
+    assert figures["pd_in_ua"] == pytest.approx(3.0)
+
+
+def test_largest_vbe_in_both_orders():
+    found = [("xq1", "c1", "b1", "e1"), ("xq2", "c2", "b2", "e2")]
+    # xq1 has 0.1 V forward, xq2 0.15 V reverse, which counts as larger
+    table = {"time": TIME, "n0": np.full_like(TIME, 0.3), "n1": np.full_like(TIME, 0.2),
+             "n2": np.full_like(TIME, 1.0), "n3": np.full_like(TIME, 1.15)}
+    probes = ["b1", "e1", "b2", "e2"]
+    assert largest_vbe(table, found, probes, ["n0", "n1", "n2", "n3"]) == ("xq2", pytest.approx(0.15))
+    assert largest_vbe(table, found[::-1], probes, ["n0", "n1", "n2", "n3"]) == ("xq2", pytest.approx(0.15))
+    with pytest.raises(MeasureError):
+        largest_vbe(table, [], probes, ["n0", "n1", "n2", "n3"])
+
+
+def test_short_run_fails():
+    table = {"time": TIME[:1], "i_vcc": TIME[:1], "i_vdig": TIME[:1]}
+    with pytest.raises(MeasureError):
+        current_figures(table, "power", 3.3, 1.2)
