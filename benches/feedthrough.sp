@@ -6,48 +6,44 @@ feedthrough: zero-weight feedthrough of each tap at 1 GHz
 * Every tap has its DAC, and all five feed the summer with the trim DAC at
 * code 0. One tap at a time is driven through 50 ohm per side, at code 0
 * and at +31, while the others sit at code 0 with their inputs held at the
-* tap-point level. rejection_db is the worst of the five taps.
+* tap-point level.
 
 .options method=gear reltol=1e-4
 
-* ----------------------------------------------------------------------
-* Output load
-* ----------------------------------------------------------------------
-
-* stands in for the limiting amplifier input until benches/limamp_load.sp exists
-.subckt bench_load in_p in_n vcc vss
-Xload_p1 col_n in_p tail vss npn13G2
-Xload_p2 col_n in_p tail vss npn13G2
-Xload_n1 col_p in_n tail vss npn13G2
-Xload_n2 col_p in_n tail vss npn13G2
-Rcol_p vcc col_p 200
-Rcol_n vcc col_n 200
-Itail tail vss 2m
-Cwire_p in_p vss 20f
-Cwire_n in_n vss 20f
-.ends bench_load
+.include benches/limamp_load.sp
 
 * ----------------------------------------------------------------------
-* Supplies and bias
+* Supplies, bias, summer and output load
 * ----------------------------------------------------------------------
 
-Vcc   vcc  0 {vdd}
-Vdig  vdig 0 {vdig}
-Vpdh  pdh  0 0
-Vpdhb pdhb 0 {vdd}
-Vlow  low  0 0
-Ib_trim vcc ib_trim 400u
-Ib_sum  vcc ib_sum  100u
+Vcc    vcc   0 {vdd}
+Vdig   vdig  0 {vdig}
+Vbench bench 0 {vdd}
+Iiref  bench iref 100u
+Vpd    pd    0 0
+Vlow   low   0 0
+
+Xbias iref pd pdh pdhb ib_buf ib_st1 ib_st2 ib_st3 ib_st4
++ ib_tap0 ib_tap1 ib_tap2 ib_tap3 ib_tap4
++ ib_dac0 ib_dac1 ib_dac2 ib_dac3 ib_dac4 ib_trim ib_sum ib_cmp vcc vdig 0 bias
+
+* outputs whose blocks are absent land on their own diode loads
+Xnbuf ib_buf ib_buf 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
+Xnst1 ib_st1 ib_st1 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
+Xnst2 ib_st2 ib_st2 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
+Xnst3 ib_st3 ib_st3 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
+Xnst4 ib_st4 ib_st4 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
+Xncmp ib_cmp ib_cmp 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
+
 Xtrim sum_p sum_n low low low low low low ib_trim pdh pdhb vcc vdig 0 current_dac
 Xsum  sum_p sum_n out_p out_n ib_sum pdh pdhb vcc 0 summer
-Xload out_p out_n vcc 0 bench_load
+Vload vload 0 {vdd}
+Xload out_p out_n vload 0 limamp_load
 
 * ----------------------------------------------------------------------
 * Tap 0
 * ----------------------------------------------------------------------
 
-Ib_tap0 vcc ib_tap0 100u
-Ib_dac0 vcc ib_dac0 100u
 Vsrc0_p src0_p 0 dc {vdd-0.4} ac 0
 Vsrc0_n src0_n 0 dc {vdd-0.4} ac 0 180
 Rsrc0_p src0_p tin0_p 50
@@ -60,8 +56,6 @@ Xdac0 ctlp0 ctln0 low code0 code0 code0 code0 code0 ib_dac0 pdh pdhb vcc vdig 0 
 * Tap 1
 * ----------------------------------------------------------------------
 
-Ib_tap1 vcc ib_tap1 100u
-Ib_dac1 vcc ib_dac1 100u
 Vsrc1_p src1_p 0 dc {vdd-0.4} ac 0
 Vsrc1_n src1_n 0 dc {vdd-0.4} ac 0 180
 Rsrc1_p src1_p tin1_p 50
@@ -74,8 +68,6 @@ Xdac1 ctlp1 ctln1 low code1 code1 code1 code1 code1 ib_dac1 pdh pdhb vcc vdig 0 
 * Tap 2
 * ----------------------------------------------------------------------
 
-Ib_tap2 vcc ib_tap2 100u
-Ib_dac2 vcc ib_dac2 100u
 Vsrc2_p src2_p 0 dc {vdd-0.4} ac 0
 Vsrc2_n src2_n 0 dc {vdd-0.4} ac 0 180
 Rsrc2_p src2_p tin2_p 50
@@ -88,8 +80,6 @@ Xdac2 ctlp2 ctln2 low code2 code2 code2 code2 code2 ib_dac2 pdh pdhb vcc vdig 0 
 * Tap 3
 * ----------------------------------------------------------------------
 
-Ib_tap3 vcc ib_tap3 100u
-Ib_dac3 vcc ib_dac3 100u
 Vsrc3_p src3_p 0 dc {vdd-0.4} ac 0
 Vsrc3_n src3_n 0 dc {vdd-0.4} ac 0 180
 Rsrc3_p src3_p tin3_p 50
@@ -102,8 +92,6 @@ Xdac3 ctlp3 ctln3 low code3 code3 code3 code3 code3 ib_dac3 pdh pdhb vcc vdig 0 
 * Tap 4
 * ----------------------------------------------------------------------
 
-Ib_tap4 vcc ib_tap4 100u
-Ib_dac4 vcc ib_dac4 100u
 Vsrc4_p src4_p 0 dc {vdd-0.4} ac 0
 Vsrc4_n src4_n 0 dc {vdd-0.4} ac 0 180
 Rsrc4_p src4_p tin4_p 50
@@ -114,11 +102,12 @@ Xdac4 ctlp4 ctln4 low code4 code4 code4 code4 code4 ib_dac4 pdh pdhb vcc vdig 0 
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let logic_v = v(vdig)
 set logic = "$&logic_v"
 destroy all
-set worst = 1000
 
 * code 31 drives d4..d0 of the tap from one source
 foreach k 0 1 2 3 4
@@ -130,18 +119,13 @@ foreach k 0 1 2 3 4
   alter vcode{$k} dc = $logic
   ac lin 1 1e9 1e9
   let h_full = abs(v(out_p) - v(out_n))
-  let rejection = 20*log10(h_full/$zero)
-  echo "rejection_tap$k""_db = $&rejection"
-  echo "weight_zero_tap$k = $zero"
-  if rejection < $worst
-    set worst = "$&rejection"
-  end
+  let h_zero = $zero
+  wrdata feedthrough{$k}.dat h_full h_zero
   alter vcode{$k} dc = 0
   alter @vsrc{$k}_p[acmag] = 0
   alter @vsrc{$k}_n[acmag] = 0
   destroy all
 end
-echo "rejection_db = $worst"
 .endc
 
 .end

@@ -34,6 +34,21 @@ def bandwidth(path):
     print("last_tap_peaking_db = %.3f" % measure.peaking_db(table["frequency"], response))
 
 
+def feedthrough(path, taps=5):
+    rejection = {}
+    for k in range(taps):
+        table = ngspice.read_table(path / ("feedthrough%d.dat" % k), ["frequency", "h_full", "h_zero"])
+        if abs(table["frequency"][0] - 1e9) > 1:
+            raise MeasureError("feedthrough of tap %d was not taken at 1 GHz" % k)
+        full, zero = float(table["h_full"][0]), float(table["h_zero"][0])
+        if full <= 0 or zero <= 0:
+            raise MeasureError("tap %d has no gain to compare" % k)
+        rejection["rejection_tap%d_db" % k] = 20 * np.log10(full / zero)
+        print("rejection_tap%d_db = %.3f" % (k, rejection["rejection_tap%d_db" % k]))
+    name, worst = measure.worst(rejection, "min")
+    print("rejection_db = %.3f" % worst)
+
+
 def stability(path, loops=4):
     margins = {}
     for k in range(1, loops + 1):
@@ -103,7 +118,8 @@ def wake(path, vdig=None, window=60e-9, tolerance=0.01):
 
 
 def main(argv):
-    benches = {"bandwidth": bandwidth, "stability": stability, "wake": wake}
+    benches = {"bandwidth": bandwidth, "feedthrough": feedthrough, "stability": stability,
+               "wake": wake}
     if len(argv) != 2 or argv[1] not in benches:
         raise MeasureError("usage: post {%s}" % "|".join(benches))
     benches[argv[1]](folder())

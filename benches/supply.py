@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import deck
-from benches.headroom import devices
+from benches.headroom import devices, notch_codes
 from model import ngspice
 from model.measure import MeasureError
 from model.netlist import voltage
@@ -30,7 +30,8 @@ rsrc_n src_n in_n 50
 """
 
 
-def logic_and_core(pd_level):
+def logic(pd_level, comparator):
+    """The logic's gates with their clock, reset and pd, codes held."""
     return """
 * logic inputs: 50 MHz clock through 100 ohm, reset released
 vclk  clk_src 0 pulse(0 {{vdig}} 10n 100p 100p 9.9n 20n)
@@ -40,13 +41,17 @@ vpdin pd    0 dc {pd}
 vhi   hi 0 dc {{vdig}}
 vlo   lo 0 dc 0
 
-xlogic clk rst_n pd cmp_q
+xlogic clk rst_n pd {comparator}
 + {codes}
 + c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 + c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
 + c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 t_5 t_4 t_3 t_2 t_1 t_0
 + swap strobe pd_analog ready k_5 k_4 k_3 k_2 k_1 k_0 vdig 0 equalizer_control
+""".format(pd=pd_level, comparator=comparator, codes=CODES)
 
+
+def logic_and_core(pd_level):
+    return logic(pd_level, "cmp_q") + """
 xcore in_p in_n out_p out_n iref pd_analog
 + c0_5 c0_4 c0_3 c0_2 c0_1 c0_0
 + c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
@@ -55,37 +60,61 @@ xcore in_p in_n out_p out_n iref pd_analog
 + c4_5 c4_4 c4_3 c4_2 c4_1 c4_0
 + t_5 t_4 t_3 t_2 t_1 t_0
 + swap strobe cmp_q vcc vdig 0 equalizer_core
-vload vload 0 {{vdd}}
+vload vload 0 {vdd}
 xload out_p out_n vload 0 limamp_load
-""".format(pd=pd_level, codes=CODES)
+"""
+
+
+def logic_alone():
+    return "\n* logic alone on its own supply\nvdd_logic vdig 0 dc {vdig}\n" + logic("0", "lo")
+
+
+def control_lines(name, sources, probes, stop):
+    """Transient, then every source's current and the probes into NAME.dat."""
+    columns = ["i_%s" % label for label, _ in sources]
+    names = ["n%d" % i for i in range(len(probes))]
+    control = ".control\nset wr_singlescale\nset wr_vecnames\n"
+    control += "save %s %s\n" % (" ".join("%s#branch" % source for _, source in sources),
+                                  " ".join(voltage(node) for node in probes))
+    control += "tran 100p %g\n" % stop
+    for label, source in sources:
+        control += "let i_%s = %s#branch\n" % (label, source)
+    control += "".join("let %s = %s\n" % (n, voltage(node)) for n, node in zip(names, probes))
+    control += "wrdata %s.dat %s\n" % (name, " ".join(columns + names))
+    return control + ".endc\n.end\n", columns + names
 
 
 def build(mode, header, netlist, probes):
+    """Decks of a mode, as (name, text, columns) with their data columns.
+
+    Power-down runs the core with the logic's gates, whose leakage counts.
+    Active power runs the core with held codes, and the gates alone on
+    their clock, because the two together took over 20 minutes. Supply
+    current hardly depends on the signal, so the input is parked.
+    """
     cells = ngspice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     for path in (cells, GATES):
         if not path.is_file():
             raise MeasureError("missing %s (run make)" % path)
-    includes = deck.includes(header, netlist, CORE, LOAD, cells, GATES)
-    # supply current hardly depends on the signal, and a parked input spares
-    # the run the picosecond steps of a data pattern
+    # the second half of the run, where currents are averaged, spans two
+    # whole clock cycles
+    stop = 80e-9
     if mode == "powerdown":
-        body = QUIET_DRIVER + logic_and_core("{vdig}")
-    else:
-        body = QUIET_DRIVER + logic_and_core("0")
-    stop = 200e-9
-    columns = ["i_vcc", "i_vdig", "i_in"]
-    control = ".control\nset wr_singlescale\nset wr_vecnames\n"
-    control += "save vvcc#branch vvdig#branch vsig_p#branch vsig_n#branch %s\n" % " ".join(
-        voltage(node) for node in probes)
-    control += "tran 100p %g\n" % stop
-    control += "let i_vcc = vvcc#branch\nlet i_vdig = vvdig#branch\n"
-    control += "let i_in = abs(vsig_p#branch) + abs(vsig_n#branch)\n"
-    names = ["n%d" % i for i in range(len(probes))]
-    control += "".join("let %s = %s\n" % (n, voltage(node)) for n, node in zip(names, probes))
-    control += "wrdata %s.dat %s\n" % (mode, " ".join(columns + names))
-    text = (deck.title(mode + " with the logic's gates") + includes + deck.SUPPLIES + body
-            + deck.CONTROL_OPTIONS + control + ".endc\n.end\n")
-    return text, columns + names
+        includes = deck.includes(header, netlist, CORE, LOAD, cells, GATES)
+        control, columns = control_lines(mode, [("vcc", "vvcc"), ("vdig", "vvdig"), ("sig_p", "vsig_p"),
+                                                ("sig_n", "vsig_n")], probes, stop)
+        text = (deck.title("powerdown with the logic's gates") + includes + deck.SUPPLIES
+                + QUIET_DRIVER + logic_and_core("{vdig}") + deck.CONTROL_OPTIONS + control)
+        return [(mode, text, columns)]
+    codes = notch_codes()
+    includes = deck.includes(header, netlist, CORE, LOAD)
+    control, core_columns = control_lines("power_core", [("vcc", "vvcc"), ("vdig", "vvdig")], [], 50e-9)
+    core_text = (deck.title("power of the core, codes held") + includes + deck.SUPPLIES
+                 + QUIET_DRIVER + deck.core(codes) + deck.CONTROL_OPTIONS + control)
+    control, logic_columns = control_lines("power_logic", [("logic", "vdd_logic")], [], stop)
+    logic_text = (deck.title("power of the logic's gates") + deck.includes(header, cells, GATES)
+                  + logic_alone() + deck.CONTROL_OPTIONS + control)
+    return [("power_core", core_text, core_columns), ("power_logic", logic_text, logic_columns)]
 
 
 def average(time, value, start):
@@ -95,21 +124,30 @@ def average(time, value, start):
     return float(np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
-def current_figures(table, mode, vdd, vdig):
-    """Supply figures over the second half of the run.
+def current_figures(tables, mode, vdd, vdig):
+    """Supply figures over the second half of each run.
 
     Sources report current into their plus node, so a supply's own
-    current is the negative of its branch current. i_in is already a
-    magnitude.
+    current is the negative of its branch current. The input pins count
+    in either direction.
     """
+    def mean(table, column):
+        time = table["time"]
+        return average(time, table[column], time[-1] / 2)
+
+    if mode == "power":
+        core, logic = tables
+        i_vcc = -mean(core, "i_vcc")
+        i_vdig = -mean(core, "i_vdig") - mean(logic, "i_logic")
+        return {"vcc_current_ma": i_vcc * 1e3, "vdig_current_ma": i_vdig * 1e3,
+                "logic_current_ua": -mean(logic, "i_logic") * 1e6,
+                "active_mw": (vdd * i_vcc + vdig * i_vdig) * 1e3}
+    table = tables[0]
+    i_vcc = -mean(table, "i_vcc")
+    i_vdig = -mean(table, "i_vdig")
     time = table["time"]
     start = time[-1] / 2
-    i_vcc = -average(time, table["i_vcc"], start)
-    i_vdig = -average(time, table["i_vdig"], start)
-    if mode == "power":
-        return {"vcc_current_ma": i_vcc * 1e3, "vdig_current_ma": i_vdig * 1e3,
-                "active_mw": (vdd * i_vcc + vdig * i_vdig) * 1e3}
-    i_in = average(time, table["i_in"], start)
+    i_in = average(time, np.abs(table["i_sig_p"]), start) + average(time, np.abs(table["i_sig_n"]), start)
     return {"pd_vcc_ua": i_vcc * 1e6, "pd_vdig_ua": i_vdig * 1e6, "pd_in_ua": i_in * 1e6,
             "pd_current_ua": (i_vcc + i_vdig + i_in) * 1e6}
 
@@ -136,17 +174,19 @@ def main(argv):
     header, netlist = ngspice.header_and_netlist()
     found = devices(netlist) if mode == "powerdown" else []
     probes = sorted({node for _, c, b, e in found for node in (b, e) if node != "0"})
-    text, columns = build(mode, header, netlist, probes)
-    ngspice.run(text, folder, mode)
-    table = ngspice.read_table(folder / ("%s.dat" % mode), ["time"] + columns)
+    tables = []
+    for name, text, columns in build(mode, header, netlist, probes):
+        ngspice.run(text, folder, name)
+        tables.append(ngspice.read_table(folder / ("%s.dat" % name), ["time"] + columns))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     vdig = float(os.environ.get("SIGNOFF_VDIG", "nan"))
     if not (np.isfinite(vdd) and np.isfinite(vdig)):
         raise MeasureError("supply voltages are not set")
-    for name, value in current_figures(table, mode, vdd, vdig).items():
+    for name, value in current_figures(tables, mode, vdd, vdig).items():
         print("%s = %.4f" % (name, value))
     if mode == "powerdown":
-        worst, value = largest_vbe(table, found, probes, columns[3:])
+        names = ["n%d" % i for i in range(len(probes))]
+        worst, value = largest_vbe(tables[0], found, probes, names)
         print("pd_vbe_max_v = %.5f" % value)
         print("# largest VBE on %s" % worst)
 

@@ -11,6 +11,11 @@ import numpy as np
 from model.ngspice import OSDI, FAILURES, SimulationError, kit_root
 
 
+# what ngspice prints when a 'stop when' condition halts an analysis
+HALTED = {"doAnalyses: Too many iterations without convergence", "doAnalyses: pause requested",
+          "tran simulation interrupted"}
+
+
 class VectorInfo(ctypes.Structure):
     _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
                 ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p),
@@ -68,9 +73,9 @@ class Session:
         self.exited = True
         return 0
 
-    def _check(self, start, what):
-        bad = [line for line in self.lines[start:]
-               if FAILURES.search(line) and "warning" not in line.lower()]
+    def _check(self, start, what, allowed=()):
+        bad = [line for line in self.lines[start:] if line.strip() not in allowed
+               and FAILURES.search(line) and "warning" not in line.lower()]
         self.log_path.write_text("\n".join(self.lines) + "\n")
         if bad or self.exited:
             raise SimulationError("%s: %s" % (what, bad[0] if bad else "ngspice exited"))
@@ -94,13 +99,7 @@ class Session:
         if status != 0 or not any("condition met" in line for line in lines):
             self._check(start, text)
             raise SimulationError("%s ran to its end without halting" % text)
-        halted = {"doAnalyses: Too many iterations without convergence",
-                  "doAnalyses: pause requested", "tran simulation interrupted"}
-        bad = [line for line in lines if line.strip() not in halted
-               and FAILURES.search(line) and "warning" not in line.lower()]
-        self.log_path.write_text("\n".join(self.lines) + "\n")
-        if bad or self.exited:
-            raise SimulationError("%s: %s" % (text, bad[0] if bad else "ngspice exited"))
+        self._check(start, text, HALTED)
 
     def load(self, deck_text):
         start = len(self.lines)

@@ -74,3 +74,21 @@ def test_wake_without_ready_fails(tmp_path):
           [time, zero - 0.05, zero, zero, pd])
     with pytest.raises(MeasureError):
         post.wake(tmp_path, vdig=1.2)
+
+
+def test_feedthrough_picks_the_worst_tap_in_both_orders(tmp_path, capsys):
+    for order in ([30.0, 27.5, 40.0, 33.0, 29.0], [29.0, 33.0, 40.0, 27.5, 30.0]):
+        for k, rejection in enumerate(order):
+            zero = 0.4 / 10 ** (rejection / 20)
+            write(tmp_path / ("feedthrough%d.dat" % k), ["frequency", "h_full", "h_zero"],
+                  [np.array([1e9]), np.array([0.4]), np.array([zero])])
+        post.feedthrough(tmp_path)
+        assert "rejection_db = 27.500" in capsys.readouterr().out
+
+
+def test_feedthrough_at_the_wrong_frequency_fails(tmp_path):
+    for k in range(5):
+        write(tmp_path / ("feedthrough%d.dat" % k), ["frequency", "h_full", "h_zero"],
+              [np.array([2e9]), np.array([0.4]), np.array([0.01])])
+    with pytest.raises(MeasureError):
+        post.feedthrough(tmp_path)

@@ -11,19 +11,21 @@ from model.measure import MeasureError
 TIME = np.linspace(0, 400e-9, 401)
 
 
-def test_active_power_ignores_the_start():
-    # 50 mA and 1 mA after a start-up spike in the first half
-    table = {"time": TIME, "i_vcc": np.where(TIME < 100e-9, -0.2, -0.05),
-             "i_vdig": np.full_like(TIME, -1e-3)}
-    figures = current_figures(table, "power", 3.3, 1.2)
-    assert figures["active_mw"] == pytest.approx(166.2, abs=0.01)
+def test_active_power_ignores_the_start_and_adds_the_logic():
+    # 50 mA and 1 mA after a start-up spike in the first half, 0.25 mA of logic
+    core = {"time": TIME, "i_vcc": np.where(TIME < 100e-9, -0.2, -0.05),
+            "i_vdig": np.full_like(TIME, -1e-3)}
+    logic = {"time": TIME, "i_logic": np.full_like(TIME, -0.25e-3)}
+    figures = current_figures([core, logic], "power", 3.3, 1.2)
+    assert figures["active_mw"] == pytest.approx(166.5, abs=0.01)
     assert figures["vcc_current_ma"] == pytest.approx(50.0)
+    assert figures["logic_current_ua"] == pytest.approx(250.0)
 
 
-def test_powerdown_counts_the_input_pins():
+def test_powerdown_counts_the_input_pins_in_either_direction():
     table = {"time": TIME, "i_vcc": np.full_like(TIME, -2e-6), "i_vdig": np.full_like(TIME, -0.5e-6),
-             "i_in": np.full_like(TIME, 3e-6)}
-    figures = current_figures(table, "powerdown", 3.3, 1.2)
+             "i_sig_p": np.full_like(TIME, 2e-6), "i_sig_n": np.full_like(TIME, -1e-6)}
+    figures = current_figures([table], "powerdown", 3.3, 1.2)
     assert figures["pd_current_ua"] == pytest.approx(5.5)
     assert figures["pd_in_ua"] == pytest.approx(3.0)
 
@@ -41,6 +43,6 @@ def test_largest_vbe_in_both_orders():
 
 
 def test_short_run_fails():
-    table = {"time": TIME[:1], "i_vcc": TIME[:1], "i_vdig": TIME[:1]}
+    table = {"time": TIME[:1], "i_vcc": TIME[:1], "i_vdig": TIME[:1], "i_logic": TIME[:1]}
     with pytest.raises(MeasureError):
-        current_figures(table, "power", 3.3, 1.2)
+        current_figures([table, table], "power", 3.3, 1.2)

@@ -52,4 +52,8 @@ The folders are listed in the table below.
 
 ## Dependencies
 
-`.ci/run` installs the Python packages from PyPI (numpy, scipy, matplotlib, gdstk, pytest) and checks that ngspice, Icarus Verilog, Yosys, OpenROAD and `signoff` are on the path. The IHP SG13G2 PDK is expected under `$PDK_ROOT/ihp-sg13g2`.
+`.ci/run` installs the Python packages from PyPI (numpy, scipy, matplotlib, gdstk, pytest) and checks that ngspice (with its shared library), Icarus Verilog, Yosys and `signoff` are on the path. The IHP SG13G2 PDK is expected under `$PDK_ROOT/ihp-sg13g2`.
+
+## Block benches
+
+`benches/line_ac.sp`, `benches/tap_ac.sp`, `benches/bias_tb.sp` and `benches/comparator_tb.sp` are the block benches used while the blocks were sized. They are not part of the sign-off. The line, tap and comparator benches feed bias from ideal current sources that stand in for the bias block, while every sign-off bench uses the bias block itself.
