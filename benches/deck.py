@@ -14,6 +14,8 @@ vbench bench 0 {vdd}
 iiref  bench iref 100u
 """
 
+CONTROL_OHMS = "1k"
+
 CONTROL_OPTIONS = """
 .options method=gear reltol=1e-4
 """
@@ -44,11 +46,16 @@ rsrc_n src_n {n} 50
 
 
 def code_sources(prefix, code):
-    """Six DC sources at logic levels holding one sign-magnitude code."""
+    """Six DC sources at logic levels holding one sign-magnitude code.
+
+    Each drives its pin through 1 kohm, so a code altered during a
+    transient arrives with an edge instead of an ideal step.
+    """
     lines = []
     for bit, value in zip(range(5, -1, -1), code_bits(code)):
         level = "{vdig}" if value else "0"
-        lines.append("v%s_%d %s_%d 0 dc %s" % (prefix, bit, prefix, bit, level))
+        lines.append("v%s_%d %s_%d_src 0 dc %s" % (prefix, bit, prefix, bit, level))
+        lines.append("r%s_%d %s_%d_src %s_%d %s" % (prefix, bit, prefix, bit, prefix, bit, CONTROL_OHMS))
     return "\n".join(lines) + "\n"
 
 
@@ -71,16 +78,19 @@ def core(codes, trim=0, pd="0", swap="0", strobe="0"):
         text += code_sources(name, code)
     text += code_sources("t", trim)
     text += """
-* controls
-vpd    pd    0 dc {pd}
-vswap  swap  0 dc {swap}
-vclk   strobe 0 dc {strobe}
+* controls, each through 1 kohm
+vpd    pd_src     0 dc {pd}
+vswap  swap_src   0 dc {swap}
+vclk   strobe_src 0 dc {strobe}
+rpd    pd_src     pd     {ohms}
+rswap  swap_src   swap   {ohms}
+rclk   strobe_src strobe {ohms}
 
 xcore in_p in_n out_p out_n iref pd
 + {ports}
 + swap strobe cmp_q vcc vdig 0 equalizer_core
 vload vload 0 {{vdd}}
 xload out_p out_n vload 0 limamp_load
-""".format(pd=pd, swap=swap, strobe=strobe,
+""".format(pd=pd, swap=swap, strobe=strobe, ohms=CONTROL_OHMS,
            ports="\n+ ".join(code_ports(name) for name in TAP_NAMES + ["t"]))
     return text

@@ -45,7 +45,7 @@ class Bench:
                 + deck.SUPPLIES + deck.driver(ac=False) + deck.core([0] * TAPS)
                 + deck.CONTROL_OPTIONS)
         before = text
-        text = text.replace("vclk   strobe 0 dc 0", "vclk   strobe 0 " + strobe)
+        text = text.replace("vclk   strobe_src 0 dc 0", "vclk   strobe_src 0 " + strobe)
         if text == before:
             raise MeasureError("core deck has no strobe source to replace")
         self.session.load(text)

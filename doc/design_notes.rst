@@ -138,15 +138,24 @@ corner is named.
    nodes and flipped logic inputs throw Newton's iterates to NaN, and the
    npn self-heating node then fails on the NaN. No circuit change cures it.
    ``itl2=15`` makes failing steps give up sooner, which took one tap sweep
-   from 29 s to 17 s. ``noopiter`` saved a little more but lost the direct
-   attempt that the cold corner's operating point needs, so it is not used.
+   from 29 s to 17 s, but it also caps each gmin step. Two trim samples of
+   the first whole CI run (typical and slow, seed 4) then found no
+   operating point at all, after 284 s, where the default reached it in
+   6 s. Neither ``itl2`` nor ``noopiter`` is used. ``noopiter`` had also
+   lost the direct attempt that the cold corner needs.
 
 4.5 Trim decisions each paid an operating point
    A decision run as its own transient spent 8 of its 13.5 s on the
    operating point. The trim bench runs one transient and halts it at the
    end of every decision, where the next codes are set.
 
-4.6 Whole-circuit transients with a data pattern
+4.6 Ideal steps at a halted transient
+   Two trim samples of the first whole CI run stopped with "timestep too
+   small" on the swap source, at the instant ``alter`` stepped it. Every
+   code and control source of the benches now drives its pin through
+   1 kohm, so an altered level arrives with an edge.
+
+4.7 Whole-circuit transients with a data pattern
    A 600 ns transient with a 2.5 GHz input and the logic's gates had not
    finished after 13 minutes, because the input edges force picosecond
    steps through about 4000 MOS devices. Supply current hardly depends on
