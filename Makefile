@@ -47,7 +47,7 @@ signoff: all
 codes: all
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	    *) echo "error: unknown corner '$(CORNER)'; choose one of: $(CORNERS)" >&2; exit 2;; esac
-	@$(PYTHON) -c "import sys; t = float('$(TARGET_GHZ)'); sys.exit(0 if 4 <= t <= 6 else 'error: notch target $(TARGET_GHZ) GHz lies outside 4 to 6 GHz')"
+	@NOTCH_TARGETS_GHZ="$(TARGET_GHZ)" $(PYTHON) -m benches.notch --check
 	NOTCH_TARGETS_GHZ=$(TARGET_GHZ) signoff sim signoff/equalizer.toml notch --corner $(CORNER)
 
 clean:

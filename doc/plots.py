@@ -67,9 +67,12 @@ def bandwidth_plot(folders):
 def main(argv):
     spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "equalizer" / "spec"
     notch_plot(spec / "notch" / "typical")
-    runs = [(name.replace("_temp_", " ") + " C" if "temp" in name else name, spec / "bandwidth" / name)
-            for name in ("typical", "slow_temp_85", "fast_temp_-20")]
-    bandwidth_plot([(label, folder) for label, folder in runs if (folder / "bandwidth.dat").is_file()])
+    runs = [(name.replace("_temp_", ", ") + " C", spec / "bandwidth" / name)
+            for name in ("slow_temp_85", "typical_temp_85", "fast_temp_-20")]
+    missing = [str(folder) for _, folder in runs if not (folder / "bandwidth.dat").is_file()]
+    if missing:
+        raise SystemExit("plots: no bandwidth data in %s" % ", ".join(missing))
+    bandwidth_plot(runs)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,31 @@ in_p/n -> input_buffer -> delay_stage -> delay_stage -> delay_stage -> delay_sta
 
 ## Results
 
-RESULTS_TABLE
+The table below is the `signoff run` of `.ci/run` on a clean clone of commit eac4930, which took 1662 s of wall time on 8 cores. Each figure is the worst over the corners, temperatures and mismatch samples that its row names, and every figure is from the schematic with estimated wire loads, because no block is drawn yet. Rows that are not measured stand in `signoff/pending`.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Notch between 4 and 6 GHz below the 300 MHz gain, codes chosen by the model, typical | at least 25 dB | 33.97 dB | typical | met on the schematic |
+| Notch between 4 and 6 GHz below the 300 MHz gain, codes chosen by the model, every corner, extracted line | at least 18 dB | 29.713 dB | typical temp=-20 | met on the schematic |
+| Last-tap -3 dB bandwidth, every corner, extracted line | at least 7 GHz | 9.382 GHz | slow temp=85 | met on the schematic |
+| Last-tap -3 dB bandwidth, stretch | at least 9 GHz | 9.382 GHz | slow temp=85 | met on the schematic (stretch) |
+| Untrimmed zero-weight feedthrough below full weight at 1 GHz, worst tap, every corner and mismatch | at least 26 dB | 32.284 dB | fast sample 8 | met on the schematic |
+| Output offset magnitude after trim, every corner and mismatch | at most 5 mV | 2.467 mV | typical sample 6 | met on the schematic |
+| Output offset magnitude before trim, reported | reported | 7.316 mV | typical sample 1 | measured on the schematic (stretch) |
+| From power-down release to bias settled and trim complete, with the logic | at most 2 us | 1.7311 us | typical | met on the schematic |
+| Power-down current from every supply, bench reference excluded | at most 10 uA | 6.9111 uA | fast | met on the schematic |
+| Active power from every supply | at most 260 mW | 167.4 mW | typical | met on the schematic |
+| Largest collector-emitter voltage of any npn in operation | at most 1.5 V | 1.4052 V | slow temp=-20 | met on the schematic |
+| Phase margin of every Cherry-Hooper shunt loop | at least 45 deg | 79.81 deg | fast temp=-20 | met on the schematic |
+| Each tap alone, model against transistors, up to 6 GHz | at most 1.5 dB | not measured | - | not measured |
+| Self-checking logic bench around the model, failures | at most 0 | 0 | typical | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 | typical | met |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 | not measured | - | not measured |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 | not measured | - | not measured |
+| Violations left after detailed routing | at most 0 | not measured | - | not measured |
+| Output offset at the end of the wake-up run, against a known output imbalance of about 9 mV | at most 5 mV | 1.393 mV | typical | met on the schematic |
+
+Before the trim, the output offset with the notch codes loaded ranged from 0.62 to 12.4 mV over the 30 mismatch samples of the same run. The last row is the project's own, not the specification's.
 
 ## Use
 
