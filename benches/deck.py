@@ -16,10 +16,6 @@ iiref  bench iref 100u
 
 CONTROL_OHMS = "1k"
 
-CONTROL_OPTIONS = """
-.options method=gear reltol=1e-4
-"""
-
 
 def title(name):
     return "%s\n" % name

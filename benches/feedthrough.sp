@@ -8,8 +8,6 @@ feedthrough: zero-weight feedthrough of each tap at 1 GHz
 * and at +31, while the others sit at code 0 with their inputs held at the
 * tap-point level.
 
-.options method=gear reltol=1e-4
-
 .include benches/limamp_load.sp
 
 * ----------------------------------------------------------------------

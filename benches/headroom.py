@@ -82,7 +82,7 @@ def run_case(folder, includes, found, name, codes):
     control += "".join("let %s = %s\n" % (col, voltage(node)) for col, node in zip(columns, nodes))
     control += "wrdata %s.dat %s\n" % (name, " ".join(columns))
     text = (deck.title("headroom " + name) + includes + deck.SUPPLIES + pattern_source()
-            + deck.core(codes) + deck.CONTROL_OPTIONS + control + ".endc\n.end\n")
+            + deck.core(codes) + control + ".endc\n.end\n")
     ngspice.run(text, folder, name)
     table = ngspice.read_table(folder / ("%s.dat" % name), ["time"] + columns)
     keep = table["time"] >= SETTLE

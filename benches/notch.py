@@ -74,7 +74,7 @@ def line_response(folder, includes):
                      "echo \"dc_tap{k}_p = $&dc_tap{k}_p\"\necho \"dc_tap{k}_n = $&dc_tap{k}_n\"\n"
                      .format(k=k) for k in range(TAPS))
     text = (deck.title("notch line response") + includes + deck.SUPPLIES + deck.driver()
-            + deck.core([0] * TAPS) + deck.CONTROL_OPTIONS
+            + deck.core([0] * TAPS)
             + ".control\nset wr_singlescale\nset wr_vecnames\nop\n" + levels
             + SWEEP + "\n" + write + ".endc\n.end\n")
     log = ngspice.run(text, folder, "line")
@@ -171,7 +171,7 @@ def tap_response(folder, includes, driven, levels):
         control += SWEEP + "\n" + write
         labels.append((code, label))
     text = (deck.title("notch tap %d alone" % driven) + includes + deck.SUPPLIES
-            + tap_block(driven, levels) + deck.CONTROL_OPTIONS + control + ".endc\n.end\n")
+            + tap_block(driven, levels) + control + ".endc\n.end\n")
     ngspice.run(text, folder, "tap%d" % driven)
     table = ngspice.read_table(folder / ("tap%d_dc.dat" % driven),
                                ["v-sweep", "code_value", "out_diff", "in_diff"])
@@ -209,7 +209,7 @@ def whole_circuit(folder, includes, codes, targets, name):
         control += "ac lin 1 %g %g\n" % (f, f)
         control += wrdata("%s_point%d.dat" % (name, i), [("h", diff("out"))])[0]
     text = (deck.title("notch whole circuit " + name) + includes + deck.SUPPLIES + deck.driver()
-            + deck.core(codes) + deck.CONTROL_OPTIONS + control + ".endc\n.end\n")
+            + deck.core(codes) + control + ".endc\n.end\n")
     ngspice.run(text, folder, name)
     freq, data = read_complex(folder / ("%s_sweep.dat" % name), ["h"])
     exact = []

@@ -11,6 +11,7 @@ import numpy as np
 from benches import deck
 from benches.headroom import devices, notch_codes
 from model import ngspice
+from model.fit import code_bits
 from model.measure import MeasureError
 from model.netlist import voltage
 
@@ -19,7 +20,6 @@ CORE = ROOT / "circuits" / "equalizer_core.sp"
 LOAD = ROOT / "benches" / "limamp_load.sp"
 GATES = ROOT / "build" / "logic" / "equalizer_control.spice"
 
-CODES = "lo hi hi hi hi hi " + "lo lo lo lo lo lo " * 4
 
 QUIET_DRIVER = """
 * driver parked at its common mode, 50 ohm a side
@@ -28,6 +28,11 @@ vsig_n src_n 0 dc {vdd-0.3}
 rsrc_p src_p in_p 50
 rsrc_n src_n in_n 50
 """
+
+
+def logic_levels(codes):
+    """The hi and lo nodes that hold five codes at the logic's inputs."""
+    return " ".join("hi" if bit else "lo" for code in codes for bit in code_bits(code))
 
 
 def logic(pd_level, comparator):
@@ -47,7 +52,7 @@ xlogic clk rst_n pd {comparator}
 + c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
 + c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 t_5 t_4 t_3 t_2 t_1 t_0
 + swap strobe pd_analog ready k_5 k_4 k_3 k_2 k_1 k_0 vdig 0 equalizer_control
-""".format(pd=pd_level, comparator=comparator, codes=CODES)
+""".format(pd=pd_level, comparator=comparator, codes=logic_levels(notch_codes()))
 
 
 def logic_and_core(pd_level):
@@ -104,16 +109,16 @@ def build(mode, header, netlist, probes):
         control, columns = control_lines(mode, [("vcc", "vvcc"), ("vdig", "vvdig"), ("sig_p", "vsig_p"),
                                                 ("sig_n", "vsig_n")], probes, stop)
         text = (deck.title("powerdown with the logic's gates") + includes + deck.SUPPLIES
-                + QUIET_DRIVER + logic_and_core("{vdig}") + deck.CONTROL_OPTIONS + control)
+                + QUIET_DRIVER + logic_and_core("{vdig}") + control)
         return [(mode, text, columns)]
     codes = notch_codes()
     includes = deck.includes(header, netlist, CORE, LOAD)
     control, core_columns = control_lines("power_core", [("vcc", "vvcc"), ("vdig", "vvdig")], [], 50e-9)
     core_text = (deck.title("power of the core, codes held") + includes + deck.SUPPLIES
-                 + QUIET_DRIVER + deck.core(codes) + deck.CONTROL_OPTIONS + control)
+                 + QUIET_DRIVER + deck.core(codes) + control)
     control, logic_columns = control_lines("power_logic", [("logic", "vdd_logic")], [], stop)
     logic_text = (deck.title("power of the logic's gates") + deck.includes(header, cells, GATES)
-                  + logic_alone() + deck.CONTROL_OPTIONS + control)
+                  + logic_alone() + control)
     return [("power_core", core_text, core_columns), ("power_logic", logic_text, logic_columns)]
 
 

@@ -42,8 +42,7 @@ class Bench:
         strobe = "pulse(0 {vdig} %g 100p 100p %g %g)" % (
             STROBE_AT, SEGMENT - STROBE_AT + SETTLED_BEFORE_STROBE, SEGMENT)
         text = (deck.title("trim decisions") + deck.includes(header, netlist, CORE, LOAD)
-                + deck.SUPPLIES + deck.driver(ac=False) + deck.core([0] * TAPS)
-                + deck.CONTROL_OPTIONS)
+                + deck.SUPPLIES + deck.driver(ac=False) + deck.core([0] * TAPS))
         before = text
         text = text.replace("vclk   strobe_src 0 dc 0", "vclk   strobe_src 0 " + strobe)
         if text == before:
