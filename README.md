@@ -18,7 +18,7 @@ in_p/n -> input_buffer -> delay_stage -> delay_stage -> delay_stage -> delay_sta
 
 ## Results
 
-The table below is the `signoff run` of `.ci/run` on a clean clone of commit eac4930, which took 1662 s of wall time on 8 cores. Each figure is the worst over the corners, temperatures and mismatch samples that its row names, and every figure is from the schematic with estimated wire loads, because no block is drawn yet. Rows that are not measured stand in `signoff/pending`.
+The table below is the `signoff run` of `.ci/run` on a clean clone of commit 17e6e52, which took 1632 s of wall time on 8 cores. Each figure is the worst over the corners, temperatures and mismatch samples that its row names, and every figure is from the schematic with estimated wire loads, because no block is drawn yet. Rows that are not measured stand in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ The table below is the `signoff run` of `.ci/run` on a clean clone of commit eac
 | Output offset magnitude after trim, every corner and mismatch | at most 5 mV | 2.467 mV | typical sample 6 | met on the schematic |
 | Output offset magnitude before trim, reported | reported | 7.316 mV | typical sample 1 | measured on the schematic (stretch) |
 | From power-down release to bias settled and trim complete, with the logic | at most 2 us | 1.7311 us | typical | met on the schematic |
-| Power-down current from every supply, bench reference excluded | at most 10 uA | 6.9111 uA | fast | met on the schematic |
+| Power-down current from every supply, bench reference excluded | at most 10 uA | 6.9224 uA | fast | met on the schematic |
 | Active power from every supply | at most 260 mW | 167.4 mW | typical | met on the schematic |
 | Largest collector-emitter voltage of any npn in operation | at most 1.5 V | 1.4052 V | slow temp=-20 | met on the schematic |
 | Phase margin of every Cherry-Hooper shunt loop | at least 45 deg | 79.81 deg | fast temp=-20 | met on the schematic |
