@@ -3,14 +3,18 @@
 # ----------------------------------------------------------------------
 
 PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT   ?= /opt/pdk
+LAYOUT_GDS := build/gds/delay_line.gds
+DEVICE_GDS := build/gds/delay_line_devices.gds
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= typical
 TARGET_GHZ ?= 5
 CORNERS    := typical slow fast
 
-.PHONY: all logic test pytest signoff codes plots clean
+.PHONY: all logic layout layout_plot test pytest signoff codes plots clean
 
-all: logic
+all: logic layout
 
 # ----------------------------------------------------------------------
 # Logic: simulation image for d_cosim and gate netlist
@@ -18,6 +22,22 @@ all: logic
 
 logic:
 	$(MAKE) -C logic
+
+# ----------------------------------------------------------------------
+# Layout: kit PCells, then the drawn delay line
+# ----------------------------------------------------------------------
+
+layout: $(LAYOUT_GDS)
+
+$(DEVICE_GDS): layout/devices.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/devices.py $@
+
+$(LAYOUT_GDS): layout/delay_line.py $(DEVICE_GDS)
+	$(PYTHON) layout/delay_line.py $(DEVICE_GDS) $@
+
+layout_plot: $(LAYOUT_GDS)
+	$(PYTHON) layout/plot.py $(LAYOUT_GDS) doc/delay_line_layout.png
 
 # ----------------------------------------------------------------------
 # Tests

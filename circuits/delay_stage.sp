@@ -55,13 +55,6 @@ xsw3_n    shunt_n pdhb shunt_tail vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34
 xswf_p    tap_p   pdhb out_p      vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xswf_n    tap_n   pdhb out_n      vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire load estimates
-cw_tap_p   tap_p   vss 5f                               $ estimate, load to follower and tap
-cw_tap_n   tap_n   vss 5f
-cw_shunt_p shunt_p vss 3f                               $ estimate, short local net
-cw_shunt_n shunt_n vss 3f
-cw_out_p   out_p   vss 5f                               $ estimate, run to the next stage
-cw_out_n   out_n   vss 5f
 .ends delay_stage_amp
 
 * ----------------------------------------------------------------------
