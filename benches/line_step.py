@@ -11,7 +11,7 @@ from model import measure, ngspice
 from model.measure import MeasureError
 
 STEP_S = 200e-12           # source edge starts
-SETTLED_S = 0.9e-9         # mean from here to the end is the final value
+SETTLED_S = 0.8e-9          # mean from here to the end is the final value
 TAPS = 4
 
 

@@ -42,7 +42,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xcore.tap1_p) v(xcore.tap1_n) v(xcore.tap2_p) v(xcore.tap2_n)
 + v(xcore.tap3_p) v(xcore.tap3_n) v(xcore.tap4_p) v(xcore.tap4_n)
-tran 0.5p 1.2n 0 1p
+tran 1p 1.0n 0 2p
 let tap1 = v(xcore.tap1_p) - v(xcore.tap1_n)
 let tap2 = v(xcore.tap2_p) - v(xcore.tap2_n)
 let tap3 = v(xcore.tap3_p) - v(xcore.tap3_n)

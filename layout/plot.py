@@ -49,8 +49,9 @@ def main(gds_path, png_path, zoom=None):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
+    axes.set_title("Delay line as drawn by layout/delay_line.py (make layout_plot)")
     figure.tight_layout()
-    figure.savefig(png_path)
+    figure.savefig(png_path, metadata={"Software": "make layout_plot (layout/plot.py)"})
 
 
 if __name__ == "__main__":
