@@ -371,7 +371,7 @@ class Drawing:
 
             self.rails(x0, side)
 
-        self.vss_strap(x0, 2 if True else 0)
+        self.vss_strap(x0)
         self.bias_reference(x0, ib_x)
         self.vwire(4, ib_x, -BIAS_Y - 5.4, TAIL_Y[2] + 5.33)
         self.label(4, ports["ib"], ib_x, 0.0)
@@ -382,9 +382,8 @@ class Drawing:
         self.hwire(3, x0 - 4.0, x0 + PITCH - 4.0, side * VCC_Y, 1.0)
         self.hwire(3, x0 - 4.0, x0 + PITCH - 4.0, side * PDHB_Y, 0.6)
 
-    def vss_strap(self, x0, rows):
-        low = -BIAS_Y + 1.2 if rows == 2 else -TAIL_Y[2] - 1.2
-        self.vwire(2, x0 + VSS_X, -TAIL_Y[0] + 1.2, low, 0.6)
+    def vss_strap(self, x0):
+        self.vwire(2, x0 + VSS_X, -TAIL_Y[0] + 1.2, -BIAS_Y + 1.2, 0.6)
         self.vwire(2, x0 + VSS_X, TAIL_Y[0] - 1.2, VSS_Y, 0.6)
         self.via(2, x0 + VSS_X, VSS_Y)
         self.vwire(4, x0 + VSS_X, -TAIL_Y[2] - 1.2, TAIL_Y[2] + 1.2, 0.6)
