@@ -169,6 +169,46 @@ def settling_time(time, value, start, tolerance=0.01, final=None):
     return float(time[last + 1] - start)
 
 
+def fundamental(time, value, frequency, start, min_periods=1, points_per_period=64):
+    """Complex amplitude of the tone at `frequency`, by least squares.
+
+    The fit holds an offset and the tone over the whole periods that fit
+    between `start` and the end of the record, so value is about
+    offset + Re(A exp(j 2 pi f t)) and A is returned. A cubic spline puts
+    the samples on an even grid first, because a simulator crowds its
+    steps where the waveform bends.
+    """
+    from scipy.interpolate import CubicSpline
+
+    time, value = _check_arrays(time, value, min_len=4)
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError("tone frequency must be a positive number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not fall")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start lies outside the record")
+    period = 1 / frequency
+    periods = int(math.floor((time[-1] - start) / period + 1e-6))
+    if periods < max(1, min_periods):
+        raise MeasureError("record holds %d whole periods after its start, %d needed"
+                           % (periods, max(1, min_periods)))
+    end = start + periods * period
+    inside = np.flatnonzero((time > start) & (time < end))
+    first = max(inside[0] - 1, 0) if inside.size else np.searchsorted(time, start) - 1
+    last = min(inside[-1] + 1, time.size - 1) if inside.size else first + 1
+    if np.diff(time[first:last + 1]).max() > period / 8:
+        raise MeasureError("record is too coarse for a tone of %.4g Hz" % frequency)
+
+    # simulators repeat a time point at breakpoints
+    keep = np.r_[np.diff(time) > 0, True]
+    spline = CubicSpline(time[keep], value[keep])
+    grid = start + np.arange(periods * points_per_period) * (period / points_per_period)
+    phase = 2 * np.pi * frequency * grid
+    columns = np.column_stack([np.ones(grid.size), np.cos(phase), np.sin(phase)])
+    solution, *_ = np.linalg.lstsq(columns, spline(grid), rcond=None)
+    return complex(solution[1], -solution[2])
+
+
 def offset_mv(positive, negative):
     """Magnitude of a differential offset in mV, from node voltages in V."""
     if not all(map(math.isfinite, (positive, negative))):

@@ -125,6 +125,76 @@ def test_double_injection_gives_the_return_ratio():
 
 
 # ----------------------------------------------------------------------
+# Tone fundamental
+# ----------------------------------------------------------------------
+
+def uneven_time(end, points, seed=3):
+    # a simulator's steps: crowded in places, never even
+    rng = np.random.default_rng(seed)
+    return np.sort(np.r_[np.linspace(0, end, points), rng.uniform(0, end, points // 3)])
+
+
+def test_fundamental_amplitude_and_phase():
+    time = uneven_time(2e-9, 200)
+    value = 0.1 + 0.03 * np.cos(2 * np.pi * 5e9 * time + 0.7) + 0.01 * np.cos(2 * np.pi * 15e9 * time)
+    tone = measure.fundamental(time, value, 5e9, 0.5e-9)
+    assert abs(tone) == pytest.approx(0.03, rel=1e-3)
+    assert np.angle(tone) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_fundamental_sign_follows_the_waveform():
+    time = uneven_time(10e-9, 400)
+    tone = 2e-3 * np.sin(2 * np.pi * 300e6 * time)
+    plus = measure.fundamental(time, tone, 300e6, 1e-9)
+    minus = measure.fundamental(time, -tone, 300e6, 1e-9)
+    # sin is cos delayed by a quarter period
+    assert plus == pytest.approx(-2e-3j, abs=1e-6)
+    assert minus == pytest.approx(2e-3j, abs=1e-6)
+
+
+def test_fundamental_at_a_wrong_frequency_misses_the_tone():
+    time = uneven_time(4e-9, 600)
+    value = np.cos(2 * np.pi * 5e9 * time)
+    assert abs(measure.fundamental(time, value, 5e9, 1e-9)) == pytest.approx(1, rel=1e-3)
+    assert abs(measure.fundamental(time, value, 10e9, 1e-9)) < 0.01
+    assert abs(measure.fundamental(time, value, 2.5e9, 1e-9)) < 0.01
+    assert abs(measure.fundamental(time, value, 5e9 / (2 * np.pi), 0.2e-9)) < 0.1
+
+
+def test_fundamental_needs_whole_periods_after_its_start():
+    time = uneven_time(4e-9, 400)
+    value = np.cos(2 * np.pi * 300e6 * time)
+    with pytest.raises(MeasureError):
+        measure.fundamental(time, value, 300e6, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.fundamental(time, value, 5e9, 0.5e-9, min_periods=20)
+    with pytest.raises(MeasureError):
+        measure.fundamental(time, value, 5e9, 5e-9)
+
+
+def test_fundamental_of_a_coarse_record_fails():
+    time = np.linspace(0, 4e-9, 41)
+    with pytest.raises(MeasureError):
+        measure.fundamental(time, np.cos(2 * np.pi * 5e9 * time), 5e9, 1e-9)
+
+
+def test_fundamental_of_garbled_input_fails():
+    time = uneven_time(2e-9, 200)
+    value = np.cos(2 * np.pi * 5e9 * time)
+    value[50] = np.nan
+    with pytest.raises(MeasureError):
+        measure.fundamental(time, value, 5e9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.fundamental([], [], 5e9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.fundamental(time, value[:-1], 5e9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.fundamental(time[::-1], np.cos(time), 5e9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.fundamental(time, np.cos(time), float("nan"), 0.5e-9)
+
+
+# ----------------------------------------------------------------------
 # Settling, offsets, extremes and worst picks
 # ----------------------------------------------------------------------
 
