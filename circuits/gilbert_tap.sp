@@ -11,6 +11,13 @@
 * bends the small-signal weight to w/(1 + (IR/VT)(1 - w^2)). 2 VT holds the
 * feedthrough with margin and leaves code 16 at about a quarter of full
 * weight, where 3 VT would leave it at a sixth.
+*
+* The same degeneration makes the quad's split depend on its current, so
+* a signal current m times the pair's standing current moves the weight
+* by roughly m^2, in opposite directions at full and middle codes. The
+* pair therefore runs 3 mA a side with its signal current kept, which
+* holds m near 0.2 at 200 mVppd on the input. The summer bleeds the extra
+* DC at the summing node.
 
 .subckt gilbert_tap in_p in_n ctl_p ctl_n out_p out_n ib pdh pdhb vcc vss
 
@@ -18,17 +25,17 @@
 * Bias mirror
 * ----------------------------------------------------------------------
 
-Mstack ib   ib   gate vss sg13_hv_nmos w=2u l=0.5u       as=0.68p ad=0.68p ps=4.68u  pd=4.68u  $ cascode gate one VGS above the mirror, density of the cascodes
+Mstack ib   ib   gate vss sg13_hv_nmos w=6u l=0.5u m=4  as=2.04p ad=2.04p ps=12.68u pd=12.68u $ density of the mirror, so the cascode gate sits one low VGS up
 Mbias  gate gate vss  vss sg13_hv_nmos w=6u l=0.5u m=4  as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 4 units of 25 uA take the 100 uA of ib
 Mpdib  ib   pdh  vss  vss sg13_hv_nmos w=1u l=0.5u      as=0.34p ad=0.34p ps=2.68u  pd=2.68u  $ bias lines to vss in power-down
 Mpd    gate pdh  vss  vss sg13_hv_nmos w=1u l=0.5u      as=0.34p ad=0.34p ps=2.68u  pd=2.68u
-Mtail  tail gate vss  vss sg13_hv_nmos w=6u l=0.5u m=80 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 2 mA, wide for 0.3 V of headroom when slow
+Mtail  tail gate vss  vss sg13_hv_nmos w=6u l=0.5u m=240 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 6 mA, 0.14 V above VDSAT when slow and cold
 
 * the cascodes hide the sink drains from the level-shift nodes
 Msink_p  sk_p gate vss  vss sg13_hv_nmos w=6u  l=0.5u m=20 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 0.5 mA follower and level shift
 Msink_n  sk_n gate vss  vss sg13_hv_nmos w=6u  l=0.5u m=20 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Mcasc_p  b_p  ib   sk_p vss sg13_hv_nmos w=10u l=0.5u      as=3.4p  ad=3.4p  ps=20.68u pd=20.68u $ same density as the stack device
-Mcasc_n  b_n  ib   sk_n vss sg13_hv_nmos w=10u l=0.5u      as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
+Mcasc_p  b_p  ib   sk_p vss sg13_hv_nmos w=10u l=0.5u m=4  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u $ 0.37 V above VDSAT when slow and cold
+Mcasc_n  b_n  ib   sk_n vss sg13_hv_nmos w=10u l=0.5u m=4  as=3.4p  ad=3.4p  ps=20.68u pd=20.68u
 
 * ----------------------------------------------------------------------
 * Followers and level shift
@@ -36,8 +43,8 @@ Mcasc_n  b_n  ib   sk_n vss sg13_hv_nmos w=10u l=0.5u      as=3.4p  ad=3.4p  ps=
 
 Xfol_p vcc in_p fe_p vss npn13G2                                 $ one instance, 0.5 mA
 Xfol_n vcc in_n fe_n vss npn13G2
-Rshift_p fe_p b_p vss rppd w=1u l=3.6u                           $ 1 kohm, 0.5 V shift
-Rshift_n fe_n b_n vss rppd w=1u l=3.6u
+Rshift_p fe_p b_p vss rppd w=1u l=2.825u                         $ 800 ohm, 0.4 V shift leaves the tail its headroom
+Rshift_n fe_n b_n vss rppd w=1u l=2.825u
 Cshift_p fe_p b_p cap_cmim w=25.82u l=25.82u                     $ 1 pF, 30 times the base node, so the shift stays flat
 Cshift_n fe_n b_n cap_cmim w=25.82u l=25.82u
 
@@ -45,12 +52,14 @@ Cshift_n fe_n b_n cap_cmim w=25.82u l=25.82u
 * Degenerated input pair
 * ----------------------------------------------------------------------
 
-Xin_p1 c_p b_p e_p vss npn13G2                                   $ two instances a side, 0.5 mA each
+Xin_p1 c_p b_p e_p vss npn13G2                                   $ three instances a side, 1 mA each
 Xin_p2 c_p b_p e_p vss npn13G2
+Xin_p3 c_p b_p e_p vss npn13G2
 Xin_n1 c_n b_n e_n vss npn13G2
 Xin_n2 c_n b_n e_n vss npn13G2
-Rdegen_p e_p tail vss rppd w=8u l=0.81u                          $ 35 ohm, sets the full-weight gain, 200 mVppd stays linear
-Rdegen_n e_n tail vss rppd w=8u l=0.81u
+Xin_n3 c_n b_n e_n vss npn13G2
+Rdegen_p e_p tail vss rppd w=8u l=1.34u                          $ 52 ohm, with re the 61 ohm that sets the signal current
+Rdegen_n e_n tail vss rppd w=8u l=1.34u
 
 * ----------------------------------------------------------------------
 * Quad
@@ -73,10 +82,10 @@ Xq4a out_n ctl_p eq4 vss npn13G2
 Xq4b out_n ctl_p eq4 vss npn13G2
 Xq4c out_n ctl_p eq4 vss npn13G2
 Xq4d out_n ctl_p eq4 vss npn13G2
-Rquad1 eq1 c_p vss rppd w=4u l=1.333u                            $ 104 ohm, 2 VT at 0.5 mA
-Rquad2 eq2 c_p vss rppd w=4u l=1.333u
-Rquad3 eq3 c_n vss rppd w=4u l=1.333u
-Rquad4 eq4 c_n vss rppd w=4u l=1.333u
+Rquad1 eq1 c_p vss rppd w=8u l=0.8u                              $ 34.7 ohm, 2 VT at 1.5 mA
+Rquad2 eq2 c_p vss rppd w=8u l=0.8u
+Rquad3 eq3 c_n vss rppd w=8u l=0.8u
+Rquad4 eq4 c_n vss rppd w=8u l=0.8u
 
 * ----------------------------------------------------------------------
 * Control diodes

@@ -36,6 +36,18 @@ Rload_p vcc out_p vss rppd w=8u l=1.27u                          $ 50 ohm, 0.27 
 Rload_n vcc out_n vss rppd w=8u l=1.27u
 
 * ----------------------------------------------------------------------
+* Bleed
+* ----------------------------------------------------------------------
+
+* The taps draw 15 mA a side, of which the bleed supplies 10 mA, so the
+* common-base pair and the loads keep their 5.4 mA. A resistor adds a
+* few fF where a PMOS source of 10 mA would add about 300 fF and cost
+* 0.8 GHz of last-tap bandwidth. It takes about 5 % of the signal current,
+* the same share from every tap.
+Rbleed_p vcc in_p vss rppd w=20u l=7.18u                         $ 97 ohm, 10 mA across the common-base VBE
+Rbleed_n vcc in_n vss rppd w=20u l=7.18u
+
+* ----------------------------------------------------------------------
 * Power-down clamps
 * ----------------------------------------------------------------------
 
