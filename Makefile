@@ -8,7 +8,7 @@ CORNER     ?= typical
 TARGET_GHZ ?= 5
 CORNERS    := typical slow fast
 
-.PHONY: all logic test pytest signoff codes plots clean
+.PHONY: all logic test pytest signoff codes amplitude plots clean
 
 all: logic
 
@@ -49,6 +49,14 @@ codes: all
 	    *) echo "error: unknown corner '$(CORNER)'; choose one of: $(CORNERS)" >&2; exit 2;; esac
 	@NOTCH_TARGETS_GHZ="$(TARGET_GHZ)" $(PYTHON) -m benches.notch --check
 	NOTCH_TARGETS_GHZ=$(TARGET_GHZ) signoff sim signoff/equalizer.toml notch --corner $(CORNER)
+
+# ----------------------------------------------------------------------
+# Notch and compression against input amplitude (not part of CI)
+# ----------------------------------------------------------------------
+
+amplitude: all
+	NOTCH_SWEEP=amplitude signoff sim signoff/equalizer.toml notch --corner typical --at temp=27 \
+	    --out build/signoff/amplitude
 
 clean:
 	rm -rf build
