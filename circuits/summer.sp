@@ -39,13 +39,13 @@ Rload_n vcc out_n vss rppd w=8u l=1.27u
 * Bleed
 * ----------------------------------------------------------------------
 
-* The taps draw 15 mA a side, of which the bleed supplies 10 mA, so the
+* The taps draw 17.5 mA a side, of which the bleed supplies 12 mA, so the
 * common-base pair and the loads keep their 5.4 mA. A resistor adds a
 * few fF where a PMOS source of 10 mA would add about 300 fF and cost
-* 0.8 GHz of last-tap bandwidth. It takes about 5 % of the signal current,
+* 0.8 GHz of last-tap bandwidth. It takes about 6 % of the signal current,
 * the same share from every tap.
-Rbleed_p vcc in_p vss rppd w=20u l=7.18u                         $ 97 ohm, 10 mA across the common-base VBE
-Rbleed_n vcc in_n vss rppd w=20u l=7.18u
+Rbleed_p vcc in_p vss rppd w=24u l=7.12u                         $ 80 ohm, 12 mA across the common-base VBE
+Rbleed_n vcc in_n vss rppd w=24u l=7.12u
 
 * ----------------------------------------------------------------------
 * Power-down clamps
