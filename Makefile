@@ -54,9 +54,14 @@ codes: all
 # Notch and compression against input amplitude (not part of CI)
 # ----------------------------------------------------------------------
 
+# signoff sim reports the notch rows as not measured in this mode, so its
+# status is ignored and the run must leave a fresh doc/amplitude.csv instead
 amplitude: all
-	NOTCH_SWEEP=amplitude signoff sim signoff/equalizer.toml notch --corner typical --at temp=27 \
+	@mkdir -p build && touch build/amplitude.start
+	-NOTCH_SWEEP=amplitude signoff sim signoff/equalizer.toml notch --corner typical --at temp=27 \
 	    --out build/signoff/amplitude
+	@test doc/amplitude.csv -nt build/amplitude.start || \
+	    { echo "error: the amplitude sweep wrote no doc/amplitude.csv" >&2; exit 1; }
 
 clean:
 	rm -rf build
