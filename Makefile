@@ -12,7 +12,7 @@ CORNER     ?= typical
 TARGET_GHZ ?= 5
 CORNERS    := typical slow fast
 
-.PHONY: all logic layout layout_plot test pytest signoff codes plots clean
+.PHONY: all logic layout layout_plot test pytest signoff codes amplitude plots clean
 
 all: logic layout
 
@@ -69,6 +69,19 @@ codes: all
 	    *) echo "error: unknown corner '$(CORNER)'; choose one of: $(CORNERS)" >&2; exit 2;; esac
 	@NOTCH_TARGETS_GHZ="$(TARGET_GHZ)" $(PYTHON) -m benches.notch --check
 	NOTCH_TARGETS_GHZ=$(TARGET_GHZ) signoff sim signoff/equalizer.toml notch --corner $(CORNER)
+
+# ----------------------------------------------------------------------
+# Notch and compression against input amplitude (not part of CI)
+# ----------------------------------------------------------------------
+
+# signoff sim reports the notch rows as not measured in this mode, so its
+# status is ignored and the run must leave a fresh doc/amplitude.csv instead
+amplitude: all
+	@mkdir -p build && touch build/amplitude.start
+	-NOTCH_SWEEP=amplitude signoff sim signoff/equalizer.toml notch --corner typical --at temp=27 \
+	    --out build/signoff/amplitude
+	@test doc/amplitude.csv -nt build/amplitude.start || \
+	    { echo "error: the amplitude sweep wrote no doc/amplitude.csv" >&2; exit 1; }
 
 clean:
 	rm -rf build
