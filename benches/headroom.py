@@ -11,8 +11,8 @@ import numpy as np
 from benches import deck
 from model import ngspice
 from model.fit import TAPS
-from model.measure import MeasureError, vce_extremes
-from model.netlist import npn_devices, read_subcircuits, safe_name, voltage
+from model.measure import MeasureError, saturation_margin, vce_extremes, worst
+from model.netlist import npn_devices, read_subcircuits, voltage
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "circuits" / "equalizer_core.sp"
@@ -21,8 +21,21 @@ CODES_CASE = ROOT / "tests" / "cases" / "notch_codes.txt"
 
 UNIT = 100e-12
 SETTLE = 0.5e-9
-# PRBS7 start with a long run of ones added, 200 mVppd differential
+# PRBS7 start with a long run of ones added
 PATTERN = "1111111100101011011100011000010111101110100100111011001101000111"
+
+# The rated 200 mVppd is the amplitude at the pins, +-50 mV a side. Each
+# source drives its pin through 50 ohm into its 50 ohm half of the
+# termination, so its open-circuit swing is twice the pin's.
+SOURCE_OHMS = 50.0
+TERMINATION_OHMS = 50.0
+PIN_SWING = 0.05
+SOURCE_SWING = PIN_SWING * (SOURCE_OHMS + TERMINATION_OHMS) / TERMINATION_OHMS
+
+# level-shift cascodes of every tap
+TAP_CELL = "gilbert_tap"
+CASCODES = ("xmcasc_p", "xmcasc_n")
+MOS_DEVICE = "nsg13_hv_nmos"
 
 CORE_PORTS = ("in_p in_n out_p out_n iref pd " + " ".join(
     deck.code_ports(name) for name in deck.TAP_NAMES + ["t"]) + " swap strobe cmp_q vcc vdig 0").split()
@@ -45,7 +58,7 @@ def pattern_source():
     points_p, points_n = [], []
     level = None
     for i, bit in enumerate(PATTERN):
-        value = 0.05 if bit == "1" else -0.05
+        value = SOURCE_SWING if bit == "1" else -SOURCE_SWING
         t = SETTLE + i * UNIT
         if level is None:
             points_p.append((0.0, value))
@@ -57,13 +70,13 @@ def pattern_source():
     pwl_p = " ".join("%.4g %.4g" % point for point in points_p)
     pwl_n = " ".join("%.4g %.4g" % (t, -v) for t, v in points_p)
     return """
-* driver, 50 ohm a side, 200 mVppd pattern at 10 Gb/s
+* driver, 50 ohm a side, 200 mVppd at the pins, 10 Gb/s
 vcm    cm    0 dc {vdd-0.3}
 vsig_p src_p cm pwl(%s)
 vsig_n src_n cm pwl(%s)
-rsrc_p src_p in_p 50
-rsrc_n src_n in_n 50
-""" % (pwl_p, pwl_n)
+rsrc_p src_p in_p %g
+rsrc_n src_n in_n %g
+""" % (pwl_p, pwl_n, SOURCE_OHMS, SOURCE_OHMS)
 
 
 def devices(netlist):
@@ -73,25 +86,63 @@ def devices(netlist):
     return npn_devices(subcircuits, "equalizer_core", mapping, "xcore.")
 
 
-def run_case(folder, includes, found, name, codes):
+def cascodes(netlist):
+    """Instance paths of the level-shift cascodes of every tap in the core."""
+    subcircuits = read_subcircuits([Path(netlist).read_text(), CORE.read_text()])
+    if TAP_CELL not in subcircuits:
+        raise MeasureError("no subcircuit %s" % TAP_CELL)
+    inside = [words[0] for words in subcircuits[TAP_CELL][1] if words[0] in CASCODES]
+    if sorted(inside) != sorted(CASCODES):
+        raise MeasureError("%s lacks its cascodes %s" % (TAP_CELL, " ".join(CASCODES)))
+
+    def walk(cell, prefix):
+        found = []
+        for words in subcircuits[cell][1]:
+            name, model = words[0], words[-1]
+            if model == TAP_CELL:
+                found += [prefix + name + "." + device for device in inside]
+            elif model in subcircuits:
+                found += walk(model, prefix + name + ".")
+        return found
+
+    found = walk("equalizer_core", "xcore.")
+    if not found:
+        raise MeasureError("no %s in the core" % TAP_CELL)
+    return found
+
+
+def probe(path, quantity):
+    """The @-probe of a kit MOS instance's operating-point quantity."""
+    return "@n.%s.%s[%s]" % (path, MOS_DEVICE, quantity)
+
+
+def run_case(folder, includes, found, mos, name, codes):
+    """VCE extremes of every npn and the lowest cascode margin of one case."""
     nodes = sorted({node for _, c, b, e in found for node in (c, b, e) if node != "0"})
     columns = ["n%d" % i for i in range(len(nodes))]
+    probes = [(path, quantity) for path in mos for quantity in ("vds", "vdss")]
+    probe_columns = ["m%d" % i for i in range(len(probes))]
     control = ".control\nset wr_singlescale\nset wr_vecnames\n"
     control += "save " + " ".join(voltage(node) for node in nodes) + "\n"
+    control += "save " + " ".join(probe(*item) for item in probes) + "\n"
     control += "tran 5p %g\n" % (SETTLE + len(PATTERN) * UNIT)
     control += "".join("let %s = %s\n" % (col, voltage(node)) for col, node in zip(columns, nodes))
-    control += "wrdata %s.dat %s\n" % (name, " ".join(columns))
+    control += "".join("let %s = %s\n" % (col, probe(*item)) for col, item in zip(probe_columns, probes))
+    control += "wrdata %s.dat %s\n" % (name, " ".join(columns + probe_columns))
     text = (deck.title("headroom " + name) + includes + deck.SUPPLIES + pattern_source()
             + deck.core(codes) + control + ".endc\n.end\n")
     ngspice.run(text, folder, name)
-    table = ngspice.read_table(folder / ("%s.dat" % name), ["time"] + columns)
+    table = ngspice.read_table(folder / ("%s.dat" % name), ["time"] + columns + probe_columns)
     keep = table["time"] >= SETTLE
     trace = {node: table[col][keep] for col, node in zip(columns, nodes)}
     zero = np.zeros(int(keep.sum()))
     vce = {}
     for path, c, b, e in found:
         vce[path] = trace.get(c, zero) - trace.get(e, zero)
-    return vce_extremes(vce)
+    quantity = {item: table[col][keep] for col, item in zip(probe_columns, probes)}
+    margin = saturation_margin({path: quantity[(path, "vds")] for path in mos},
+                               {path: quantity[(path, "vdss")] for path in mos})
+    return vce_extremes(vce), margin
 
 
 def main():
@@ -102,20 +153,22 @@ def main():
     found = devices(netlist)
     if not found:
         raise MeasureError("no npn found in the core")
+    mos = cascodes(netlist)
     print("npn_count = %d" % len(found))
+    print("cascode_count = %d" % len(mos))
     cases = {"plus31": [31] * TAPS, "minus31": [-31] * TAPS, "notch": notch_codes()}
-    lowest, highest = (None, np.inf), (None, -np.inf)
+    highest, lowest, tightest = {}, {}, {}
     for name, codes in cases.items():
-        (low_name, low), (high_name, high) = run_case(folder, includes, found, name, codes)
-        print("vce_max_%s_v = %.4f" % (name, high))
-        print("vce_min_%s_v = %.4f" % (name, low))
-        print("# %s: highest %s, lowest %s" % (name, high_name, low_name))
-        if high > highest[1]:
-            highest = (high_name, high)
-        if low < lowest[1]:
-            lowest = (low_name, low)
-    print("vce_max_v = %.4f" % highest[1])
-    print("vce_min_v = %.4f" % lowest[1])
+        vce, margin = run_case(folder, includes, found, mos, name, codes)
+        (low_name, lowest[name]), (high_name, highest[name]) = vce
+        tightest[name] = margin[1]
+        print("vce_max_%s_v = %.4f" % (name, highest[name]))
+        print("vce_min_%s_v = %.4f" % (name, lowest[name]))
+        print("cascode_margin_%s_v = %.4f" % (name, tightest[name]))
+        print("# %s: highest %s, lowest %s, tightest cascode %s" % (name, high_name, low_name, margin[0]))
+    print("vce_max_v = %.4f" % worst(highest, "max")[1])
+    print("vce_min_v = %.4f" % worst(lowest, "min")[1])
+    print("cascode_margin_min_v = %.4f" % worst(tightest, "min")[1])
 
 
 if __name__ == "__main__":

@@ -205,3 +205,42 @@ def worst(values, sense):
     pick = min if sense == "min" else max
     name = pick(values, key=values.get)
     return name, values[name]
+
+
+# ----------------------------------------------------------------------
+# Saturation margin and loop peak
+# ----------------------------------------------------------------------
+
+def saturation_margin(vds, vdsat):
+    """Device and value of the lowest VDS - VDSAT.
+
+    vds and vdsat map each device name to its samples over the same
+    times, in volts with the sign of an NMOS (both positive in
+    saturation). A device missing from either, a length that differs,
+    or a sample that is not a number fails.
+    """
+    if not vds:
+        raise MeasureError("no devices given")
+    if set(vds) != set(vdsat):
+        raise MeasureError("VDS and VDSAT name different devices")
+    lowest = (None, math.inf)
+    for name in vds:
+        drain = np.asarray(vds[name], dtype=float)
+        saturation = np.asarray(vdsat[name], dtype=float)
+        if drain.ndim != 1 or drain.size == 0 or drain.shape != saturation.shape:
+            raise MeasureError("device %s has no matching VDS and VDSAT samples" % name)
+        if not (np.all(np.isfinite(drain)) and np.all(np.isfinite(saturation))):
+            raise MeasureError("device %s has a sample that is not a number" % name)
+        margin = float(np.min(drain - saturation))
+        if margin < lowest[1]:
+            lowest = (name, margin)
+    return lowest
+
+
+def loop_peak(freq, loop_gain):
+    """Largest magnitude of a loop gain and the frequency where it lies."""
+    freq, loop_gain = _check_arrays(freq, loop_gain)
+    _check_frequency(freq)
+    magnitude = np.abs(loop_gain)
+    index = int(np.argmax(magnitude))
+    return float(magnitude[index]), float(freq[index])
