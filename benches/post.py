@@ -64,6 +64,19 @@ def stability(path, loops=4):
     name, worst = measure.worst(margins, "min")
     print("phase_margin_deg = %.2f" % worst)
 
+    # common mode
+    peaks = {}
+    for k in range(1, loops + 1):
+        table = ngspice.read_table(path / ("stability_cm%d.dat" % k),
+                                   ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
+        loop = measure.middlebrook(complex_column(table, "tv"), complex_column(table, "ti"))
+        peak, at = measure.loop_peak(table["frequency"], loop)
+        peaks["cm_loop_peak_stage%d" % k] = peak
+        print("cm_loop_peak_stage%d = %.4f" % (k, peak))
+        print("cm_peak%d_ghz = %.2f" % (k, at / 1e9))
+    name, worst = measure.worst(peaks, "max")
+    print("cm_loop_peak = %.4f" % worst)
+
 
 def crossings(time, value, level, rising):
     above = value > level

@@ -1,6 +1,6 @@
-stability: Tian loop gain of each delay stage's shunt feedback loop
+stability: Tian loop gain of each delay stage's shunt feedback loop, differential and common mode
 * ----------------------------------------------------------------------
-* stability.sp          Shunt-loop phase margin of every stage
+* stability.sp          Shunt-loop margins of every stage
 * ----------------------------------------------------------------------
 
 .include benches/limamp_load.sp
@@ -113,6 +113,33 @@ foreach k 1 2 3 4
   let ti_re = real(ti)
   let ti_im = imag(ti)
   wrdata stability{$k}.dat tv_re tv_im ti_re ti_im
+
+* common-mode voltage injection, both sides in phase
+  alter @vpr{$k}_n[acphase] = 0
+  alter @vpr{$k}_p[acmag] = 0.5
+  alter @vpr{$k}_n[acmag] = 0.5
+  ac dec 40 100meg 500g
+  let tv = -(v(return{$k}_p) + v(return{$k}_n))/(v(shunt{$k}_p) + v(shunt{$k}_n))
+  set voltage_plot = $curplot
+  alter @vpr{$k}_p[acmag] = 0
+  alter @vpr{$k}_n[acmag] = 0
+
+* common-mode current injection
+  alter @ipr{$k}_n[acphase] = 0
+  alter @ipr{$k}_p[acmag] = 1
+  alter @ipr{$k}_n[acmag] = 1
+  ac dec 40 100meg 500g
+  let ix = -(i(vpr{$k}_p) + i(vpr{$k}_n))
+  let ti = -ix/(ix + 2)
+  alter @ipr{$k}_p[acmag] = 0
+  alter @ipr{$k}_n[acmag] = 0
+
+  let tv = {$voltage_plot}.tv
+  let tv_re = real(tv)
+  let tv_im = imag(tv)
+  let ti_re = real(ti)
+  let ti_im = imag(ti)
+  wrdata stability_cm{$k}.dat tv_re tv_im ti_re ti_im
 end
 .endc
 .end

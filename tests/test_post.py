@@ -92,3 +92,46 @@ def test_feedthrough_at_the_wrong_frequency_fails(tmp_path):
               [np.array([2e9]), np.array([0.4]), np.array([0.01])])
     with pytest.raises(MeasureError):
         post.feedthrough(tmp_path)
+
+
+def write_loops(path, prefix, loops):
+    freq = np.logspace(8, np.log10(500e9), 400)
+    for k, loop in enumerate(loops, start=1):
+        # with Tv = Ti = 2T + 1, Middlebrook's formula returns T
+        ratio = 2 * loop(freq) + 1
+        write(path / ("%s%d.dat" % (prefix, k)), ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"],
+              [freq, ratio.real, ratio.imag, ratio.real, ratio.imag])
+
+
+def differential(gain):
+    return lambda f: gain / ((1 + 1j * f / 1e9) * (1 + 1j * f / 10e9))
+
+
+def common_mode(peak):
+    # a resonance of Q = 2 near 20 GHz, scaled to the wanted peak
+    shape = lambda f: 1 / (1 - (f / 20e9) ** 2 + 1j * f / (2 * 20e9))
+    top = np.abs(shape(np.logspace(8, np.log10(500e9), 400))).max()
+    return lambda f: peak * shape(f) / top
+
+
+def figures(text):
+    return dict((name, float(value)) for name, value in (line.split(" = ") for line in text.splitlines()))
+
+
+def test_stability_picks_the_worst_loop_of_each_mode_in_both_orders(tmp_path, capsys):
+    for order in ([0.30, 0.45, 0.20, 0.44], [0.44, 0.20, 0.45, 0.30]):
+        write_loops(tmp_path, "stability", [differential(g) for g in (10, 8, 12, 9)])
+        write_loops(tmp_path, "stability_cm", [common_mode(p) for p in order])
+        post.stability(tmp_path)
+        found = figures(capsys.readouterr().out)
+        assert found["cm_loop_peak"] == pytest.approx(0.45, abs=1e-3)
+        assert found["cm_peak%d_ghz" % (order.index(0.45) + 1)] == pytest.approx(18.7, rel=0.05)
+        # the 12x loop crosses highest, where its second pole takes the most phase
+        assert found["phase_margin_deg"] == found["pm_stage3"]
+        assert 20 < found["phase_margin_deg"] < 60
+
+
+def test_stability_without_its_common_mode_data_fails(tmp_path):
+    write_loops(tmp_path, "stability", [differential(10)] * 4)
+    with pytest.raises(SimulationError):
+        post.stability(tmp_path)
