@@ -20,28 +20,43 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "circuits" / "equalizer_core.sp"
 LOAD = ROOT / "benches" / "limamp_load.sp"
 
-SEGMENT = 7e-9
-STROBE_AT = 3e-9
-READ_BEFORE_END = 0.5e-9
+# decision timing of the logic at its 50 MHz clock
+CLOCK_PERIOD = 20e-9
+CODE_TO_STROBE = CLOCK_PERIOD
+STROBE_TO_READ = CLOCK_PERIOD
+SEGMENT = CODE_TO_STROBE + STROBE_TO_READ
 SETTLED_BEFORE_STROBE = 0.2e-9
+EDGE = 100e-12
+MAX_STEP = 2e-9
+
+# The project's reltol of 1e-4 also scales the charge floor of the
+# truncation error, reltol times chgtol. chgtol is raised tenfold to keep
+# that floor at ngspice's default of 1e-17 C, which halves the steps
+# spent on the latch and the DAC switches.
+OPTIONS = """
+.options chgtol=1e-13
+.save v(out_p) v(out_n) v(cmp_q)
+"""
 
 
 class Bench:
     """One transient, halted at the end of every decision.
 
     A decision is a segment: the codes change where the previous segment
-    halted, the strobe rises STROBE_AT into it, and the comparator is read
-    just before it ends. Halting instead of starting a new transient saves
-    an operating point a decision.
+    halted, the strobe rises a clock period later, and the comparator is
+    read a period after that, as the strobe starts to fall. The logic sets
+    its last trial code one period before each strobe as well. Halting
+    instead of starting a new transient saves an operating point a
+    decision.
     """
 
     def __init__(self, folder, vdig):
         header, netlist = ngspice.header_and_netlist()
         self.vdig = vdig
         self.session = Session(folder / "trim.log")
-        strobe = "pulse(0 {vdig} %g 100p 100p %g %g)" % (
-            STROBE_AT, SEGMENT - STROBE_AT + SETTLED_BEFORE_STROBE, SEGMENT)
-        text = (deck.title("trim decisions") + deck.includes(header, netlist, CORE, LOAD)
+        strobe = "pulse(0 {vdig} %g %g %g %g %g)" % (
+            CODE_TO_STROBE, EDGE, EDGE, STROBE_TO_READ - EDGE, SEGMENT)
+        text = (deck.title("trim decisions") + deck.includes(header, netlist, CORE, LOAD) + OPTIONS
                 + deck.SUPPLIES + deck.driver(ac=False) + deck.core([0] * TAPS))
         before = text
         text = text.replace("vclk   strobe_src 0 dc 0", "vclk   strobe_src 0 " + strobe)
@@ -54,14 +69,14 @@ class Bench:
         for line in lines.splitlines():
             self.session.command(line)
 
-    def run_segment(self, codes, trim, swap):
+    def run_segment(self, codes, trim, swap, length=SEGMENT):
         self.alter("".join(deck.alter_code("c%d" % k, c, self.vdig) for k, c in enumerate(codes)))
         self.alter(deck.alter_code("t", trim, self.vdig))
         self.session.command("alter vswap dc=%g" % (self.vdig if swap else 0.0))
         index = len(self.segments)
-        stop = (index + 1) * SEGMENT - READ_BEFORE_END
+        stop = index * SEGMENT + length
         self.session.command("stop when time = %g" % stop)
-        self.session.halt_command("tran 20p %g 0 500p" % (40 * SEGMENT) if index == 0 else "resume")
+        self.session.halt_command("tran 20p %g 0 %g" % (40 * SEGMENT, MAX_STEP) if index == 0 else "resume")
         if abs(self.session.vector("time")[-1] - stop) > 1e-12:
             raise MeasureError("transient did not halt at %g s" % stop)
         self.segments.append({"codes": list(codes), "trim": trim, "swap": swap})
@@ -73,9 +88,13 @@ class Bench:
             raise MeasureError("comparator undecided at %.3f V for code %d" % (answer, trim))
         return 1 if answer > self.vdig / 2 else 0
 
+    def hold(self, codes, trim, swap):
+        """Codes set and held until just before the next strobe, which is not run."""
+        self.run_segment(codes, trim, swap, CODE_TO_STROBE - SETTLED_BEFORE_STROBE)
+
     def output(self, index):
         """Output offset in segment index, just before its strobe."""
-        at = index * SEGMENT + STROBE_AT - SETTLED_BEFORE_STROBE
+        at = index * SEGMENT + CODE_TO_STROBE - SETTLED_BEFORE_STROBE
         time = self.session.vector("time")
         out = self.session.vector("out_p") - self.session.vector("out_n")
         return float(np.interp(at, time, out))
@@ -93,7 +112,7 @@ def main():
     # the working output: codes loaded, before and after the trim
     untrimmed = next(i for i, s in enumerate(bench.segments)
                      if s["codes"] == loaded and s["trim"] == 0 and not s["swap"])
-    bench.run_segment(loaded, result["final"], 0)
+    bench.hold(loaded, result["final"], 0)
     before = bench.output(untrimmed)
     after = bench.output(len(bench.segments) - 1)
     for name in ("first", "second", "third", "final"):
@@ -101,6 +120,7 @@ def main():
     print("decisions = %d" % (len(bench.segments) - 1))
     print("offset_untrimmed_mv = %.3f" % offset_mv(before, 0.0))
     print("offset_trimmed_mv = %.3f" % offset_mv(after, 0.0))
+    bench.session.command("rusage all")
 
 
 if __name__ == "__main__":
