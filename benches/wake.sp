@@ -28,9 +28,10 @@ rimbal   out_p 0 20k
 * Logic inputs: 50 MHz clock, reset, pd with a pulse in the first search
 * ----------------------------------------------------------------------
 
-vclk  clk_src 0 pulse(0 {vdig} 10n 100p 100p 9.9n 20n)
-rclk  clk_src clk 100
-cclk  clk 0 5f
+* The clock is made in the event domain, because the logic is its only
+* load and analog edges would cost the transient small steps every cycle.
+vosc  osc 0 1
+aclk  osc d_clk clock
 vrst  rst_src 0 pwl(0 0 3n 0 3.1n {vdig})
 rrst  rst_src rst_n 100
 * released at 20 ns, pulsed at 800 ns for 40 ns, released for good at 840 ns
@@ -39,14 +40,16 @@ rpd   pd_src pd 100
 vhi   hi 0 {vdig}
 vlo   lo 0 0
 
+.model clock     d_osc cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0
++ rise_delay=10p fall_delay=10p
 .model to_logic  adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdig} t_rise=100p t_fall=100p
 .model logic     d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/equalizer_control.vvp"]
 
 * tap codes 30 -12 -30 -18 30 (sign first), as in tests/cases/notch_codes.txt
-ain [clk rst_n pd cmp_q
+ain [rst_n pd cmp_q
 + lo hi hi hi hi lo  hi lo hi hi lo lo  hi hi hi hi hi lo  hi hi lo lo hi lo  lo hi hi hi hi lo]
-+ [d_clk d_rst_n d_pd d_cmp
++ [d_rst_n d_pd d_cmp
 + k0_5 k0_4 k0_3 k0_2 k0_1 k0_0 k1_5 k1_4 k1_3 k1_2 k1_1 k1_0 k2_5 k2_4 k2_3 k2_2 k2_1 k2_0
 + k3_5 k3_4 k3_3 k3_2 k3_1 k3_0 k4_5 k4_4 k4_3 k4_2 k4_1 k4_0] to_logic
 
@@ -77,11 +80,24 @@ xcore in_p in_n out_p out_n iref pd_analog
 + t_5 t_4 t_3 t_2 t_1 t_0
 + swap strobe cmp_q vcc vdig 0 equalizer_core
 
+* ----------------------------------------------------------------------
+* Transient from power-down
+* ----------------------------------------------------------------------
+
+* The truncation-error floor is reltol times chgtol, so chgtol is raised
+* tenfold with the project's reltol of 1e-4 to keep ngspice's default floor.
+.options chgtol=1e-13
+
 .control
 set wr_singlescale
 set wr_vecnames
-save vvcc#branch out_p out_n ready pd_analog pd strobe
-tran 200p 2.7u
+
+* XSPICE cuts trtol to 1 when A devices are present. The analog core
+* keeps ngspice's default of 7, as in the benches without logic.
+set xtrtol=7
+
+save vvcc#branch out_p out_n ready pd
+tran 200p 2.7u 0 2n
 let i_vcc = vvcc#branch
 let v_out = v(out_p) - v(out_n)
 let v_ready = v(ready)

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_wake_deck_loads_the_case_codes():
     deck = (ROOT / "benches" / "wake.sp").read_text()
-    match = re.search(r"^ain \[clk rst_n pd cmp_q\n\+ ([a-z ]+)\]", deck, re.MULTILINE)
+    match = re.search(r"^ain \[rst_n pd cmp_q\n\+ ([a-z ]+)\]", deck, re.MULTILINE)
     assert match, "wake deck has no code line after its logic inputs"
     assert match.group(1).split() == logic_levels(notch_codes()).split()
 
