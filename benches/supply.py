@@ -20,6 +20,12 @@ CORE = ROOT / "circuits" / "equalizer_core.sp"
 LOAD = ROOT / "benches" / "limamp_load.sp"
 GATES = ROOT / "build" / "logic" / "equalizer_control.spice"
 
+# Steps come from the truncation error at the clock edges, so quiet
+# stretches may take 1 ns. KLU factors the 19,000 equations of the gate
+# netlist several times faster than the default solver.
+MAX_STEP = 1e-9
+GATE_OPTIONS = ".options klu\n"
+
 
 QUIET_DRIVER = """
 * driver parked at its common mode, 50 ohm a side
@@ -74,14 +80,14 @@ def logic_alone():
     return "\n* logic alone on its own supply\nvdd_logic vdig 0 dc {vdig}\n" + logic("0", "lo")
 
 
-def control_lines(name, sources, probes, stop):
+def control_lines(name, sources, probes, stop, options=""):
     """Transient, then every source's current and the probes into NAME.dat."""
     columns = ["i_%s" % label for label, _ in sources]
     names = ["n%d" % i for i in range(len(probes))]
-    control = ".control\nset wr_singlescale\nset wr_vecnames\n"
+    control = options + ".control\nset wr_singlescale\nset wr_vecnames\n"
     control += "save %s %s\n" % (" ".join("%s#branch" % source for _, source in sources),
                                   " ".join(voltage(node) for node in probes))
-    control += "tran 100p %g\n" % stop
+    control += "tran 100p %g 0 %g\n" % (stop, MAX_STEP)
     for label, source in sources:
         control += "let i_%s = %s#branch\n" % (label, source)
     control += "".join("let %s = %s\n" % (n, voltage(node)) for n, node in zip(names, probes))
@@ -107,7 +113,7 @@ def build(mode, header, netlist, probes):
     if mode == "powerdown":
         includes = deck.includes(header, netlist, CORE, LOAD, cells, GATES)
         control, columns = control_lines(mode, [("vcc", "vvcc"), ("vdig", "vvdig"), ("sig_p", "vsig_p"),
-                                                ("sig_n", "vsig_n")], probes, stop)
+                                                ("sig_n", "vsig_n")], probes, stop, GATE_OPTIONS)
         text = (deck.title("powerdown with the logic's gates") + includes + deck.SUPPLIES
                 + QUIET_DRIVER + logic_and_core("{vdig}") + control)
         return [(mode, text, columns)]
@@ -116,7 +122,7 @@ def build(mode, header, netlist, probes):
     control, core_columns = control_lines("power_core", [("vcc", "vvcc"), ("vdig", "vvdig")], [], 50e-9)
     core_text = (deck.title("power of the core, codes held") + includes + deck.SUPPLIES
                  + QUIET_DRIVER + deck.core(codes) + control)
-    control, logic_columns = control_lines("power_logic", [("logic", "vdd_logic")], [], stop)
+    control, logic_columns = control_lines("power_logic", [("logic", "vdd_logic")], [], stop, GATE_OPTIONS)
     logic_text = (deck.title("power of the logic's gates") + deck.includes(header, cells, GATES)
                   + logic_alone() + control)
     return [("power_core", core_text, core_columns), ("power_logic", logic_text, logic_columns)]
