@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -29,14 +30,19 @@ SETTLED_BEFORE_STROBE = 0.2e-9
 EDGE = 100e-12
 MAX_STEP = 2e-9
 
-# The project's reltol of 1e-4 also scales the charge floor of the
-# truncation error, reltol times chgtol. chgtol is raised tenfold to keep
-# that floor at ngspice's default of 1e-17 C, which halves the steps
-# spent on the latch and the DAC switches.
-OPTIONS = """
-.options chgtol=1e-13
-.save v(out_p) v(out_n) v(cmp_q)
-"""
+SAVED = ".save v(out_p) v(out_n) v(cmp_q)\n"
+
+# Numerical settings, tried in turn. The project's reltol of 1e-4 also
+# scales the charge floor of the truncation error, reltol times chgtol, and
+# the first keeps that floor at ngspice's default of 1e-17 C, which halves
+# the steps spent on the latch and the DAC switches. The kit's HBT
+# self-heating can turn a Newton iterate into NaN at a strobe, which stops
+# the transient with a timestep too small, and which settings meet it
+# depends on the sample. A run stopped so is taken again with the project's
+# own floor, which gave the same codes and offsets within 10 uV where both
+# finished.
+ATTEMPTS = [".options chgtol=1e-13\n", ""]
+TIMESTEP_TOO_SMALL = "timestep too small"
 
 
 class Bench:
@@ -50,13 +56,13 @@ class Bench:
     decision.
     """
 
-    def __init__(self, folder, vdig):
+    def __init__(self, folder, vdig, options=ATTEMPTS[0], log="trim.log"):
         header, netlist = ngspice.header_and_netlist()
         self.vdig = vdig
-        self.session = Session(folder / "trim.log")
+        self.session = Session(folder / log)
         strobe = "pulse(0 {vdig} %g %g %g %g %g)" % (
             CODE_TO_STROBE, EDGE, EDGE, STROBE_TO_READ - EDGE, SEGMENT)
-        text = (deck.title("trim decisions") + deck.includes(header, netlist, CORE, LOAD) + OPTIONS
+        text = (deck.title("trim decisions") + deck.includes(header, netlist, CORE, LOAD) + options + SAVED
                 + deck.SUPPLIES + deck.driver(ac=False) + deck.core([0] * TAPS))
         before = text
         text = text.replace("vclk   strobe_src 0 dc 0", "vclk   strobe_src 0 " + strobe)
@@ -100,12 +106,10 @@ class Bench:
         return float(np.interp(at, time, out))
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdig = float(os.environ.get("SIGNOFF_VDIG", "1.2"))
+def trim_run(folder, vdig, options, log):
+    """The three searches and the trimmed output; figures by name."""
     loaded = notch_codes()
-    bench = Bench(folder, vdig)
+    bench = Bench(folder, vdig, options, log)
     result = wake_trim(lambda code, swap: bench.decide([0] * TAPS, code, swap),
                        lambda code, swap: bench.decide(loaded, code, swap))
 
@@ -115,17 +119,40 @@ def main():
     bench.hold(loaded, result["final"], 0)
     before = bench.output(untrimmed)
     after = bench.output(len(bench.segments) - 1)
-    for name in ("first", "second", "third", "final"):
-        print("trim_%s_code = %d" % (name, result[name]))
-    print("decisions = %d" % (len(bench.segments) - 1))
-    print("offset_untrimmed_mv = %.3f" % offset_mv(before, 0.0))
-    print("offset_trimmed_mv = %.3f" % offset_mv(after, 0.0))
     bench.session.command("rusage all")
+    figures = {"trim_%s_code" % name: "%d" % result[name] for name in ("first", "second", "third", "final")}
+    figures["decisions"] = "%d" % (len(bench.segments) - 1)
+    figures["offset_untrimmed_mv"] = "%.3f" % offset_mv(before, 0.0)
+    figures["offset_trimmed_mv"] = "%.3f" % offset_mv(after, 0.0)
+    return figures
+
+
+def main(argv):
+    number = int(argv[2]) if len(argv) == 3 and argv[1] == "--settings" else 0
+    if len(argv) not in (1, 3) or not 0 <= number < len(ATTEMPTS):
+        raise MeasureError("usage: trim [--settings 0..%d]" % (len(ATTEMPTS) - 1))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdig = float(os.environ.get("SIGNOFF_VDIG", "1.2"))
+    log = "trim.log" if number == 0 else "trim_%d.log" % number
+    try:
+        figures = trim_run(folder, vdig, ATTEMPTS[number], log)
+    except ngspice.SimulationError as err:
+        if TIMESTEP_TOO_SMALL not in str(err).lower() or number == len(ATTEMPTS) - 1:
+            raise
+
+        # ngspice's library can't load a second sample's models, so the
+        # next settings run in a process of their own
+        print("# settings %d stopped: %s" % (number, str(err).splitlines()[0][:160]), flush=True)
+        sys.exit(subprocess.run([sys.executable, "-m", "benches.trim", "--settings", str(number + 1)]).returncode)
+    print("trim_settings = %d" % number)
+    for name, value in figures.items():
+        print("%s = %s" % (name, value))
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (MeasureError, ngspice.SimulationError) as err:
         print("trim: %s" % err, file=sys.stderr)
         sys.exit(1)

@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from benches import trim
+from model.measure import MeasureError
 from model.trim import wake_trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -96,3 +97,10 @@ def test_bench_clock_is_the_wake_bench_clock():
     assert match, "wake deck has no clock model"
     assert float(match.group(1)) == float(match.group(2))
     assert trim.CLOCK_PERIOD == pytest.approx(1 / float(match.group(1)))
+
+
+def test_unknown_settings_fail():
+    with pytest.raises(MeasureError):
+        trim.main(["trim", "--settings", str(len(trim.ATTEMPTS))])
+    with pytest.raises(MeasureError):
+        trim.main(["trim", "extra"])
