@@ -12,7 +12,7 @@ CORNER     ?= typical
 TARGET_GHZ ?= 5
 CORNERS    := typical slow fast
 
-.PHONY: all logic layout layout_plot test pytest signoff codes amplitude plots clean
+.PHONY: all logic layout layout_plot test pytest signoff codes amplitude crossed plots clean
 
 all: logic layout
 
@@ -93,3 +93,10 @@ clean:
 
 plots:
 	$(PYTHON) -m doc.plots
+
+# ----------------------------------------------------------------------
+# Crossed corners, run once outside CI (doc/design_notes.rst records them)
+# ----------------------------------------------------------------------
+
+crossed: all
+	signoff run signoff/crossed/corners.toml > build/crossed.log 2>&1; cat build/crossed.log

@@ -1,52 +1,58 @@
-line_step: rated step through the input buffer and the line, taps at code 0
+line_step: rated step at the line's input, each tap point loaded by a tap input
 * ----------------------------------------------------------------------
-* line_step.sp          Step response at the four tap points
+* line_step.sp          Step response at the four tap points, line alone
 * ----------------------------------------------------------------------
+*
+* The drawn line alone: the input buffer's output stage and the taps'
+* inputs are bench devices (benches/tap_input.sp), so only the line is a
+* block here. A 200 mVppd step at the pins leaves 124 mVppd at the
+* buffer's loads (gain 0.62), which the bench applies through the same
+* 380 ohm loads and two-instance followers as input_buffer.sp.
 
-.include circuits/equalizer_core.sp
-.include benches/limamp_load.sp
+.include circuits/delay_line.sp
+.include benches/tap_input.sp
 
-.param vcm = {vdd-0.3}
+.param vld = {vdd-0.38}
 
-* supplies and bench reference
+* supplies and the line's four bias currents, as the bias block gives them
 vvcc   vcc   0 {vdd}
-vvdig  vdig  0 {vdig}
-vbench bench 0 {vdd}
-iiref  bench iref 100u
+ib1    vcc ib1 100u
+ib2    vcc ib2 100u
+ib3    vcc ib3 100u
+ib4    vcc ib4 100u
+vpdh   pdh  0 0
+vpdhb  pdhb 0 {vdd}
 
-* Each side swings 0.2 V open circuit into 50 ohm, so the pins see a
-* 200 mVppd step. The 15 ps ramp stands for a 25 GHz source.
-vsrc_p src_p 0 pwl(0 {vcm-0.05} 200p {vcm-0.05} 215p {vcm+0.05})
-vsrc_n src_n 0 pwl(0 {vcm+0.05} 200p {vcm+0.05} 215p {vcm-0.05})
-rsrc_p src_p in_p 50
-rsrc_n src_n in_n 50
+* buffer loads stepped by 124 mVppd; the 15 ps ramp stands for a 25 GHz source
+vsrc_p src_p 0 pwl(0 {vld-0.031} 200p {vld-0.031} 215p {vld+0.031})
+vsrc_n src_n 0 pwl(0 {vld+0.031} 200p {vld+0.031} 215p {vld-0.031})
+rl_p   src_p drv_p 380
+rl_n   src_n drv_n 380
+xqfpa  vcc drv_p line_p 0 npn13G2
+xqfpb  vcc drv_p line_p 0 npn13G2
+xqfna  vcc drv_n line_n 0 npn13G2
+xqfnb  vcc drv_n line_n 0 npn13G2
+itf_p  line_p 0 1m
+itf_n  line_n 0 1m
 
-* every tap and the trim at code 0
-vc0 c0 0 dc 0
-vpd pd 0 dc 0
-
-xcore in_p in_n out_p out_n iref pd
-+ c0 c0 c0 c0 c0 c0
-+ c0 c0 c0 c0 c0 c0
-+ c0 c0 c0 c0 c0 c0
-+ c0 c0 c0 c0 c0 c0
-+ c0 c0 c0 c0 c0 c0
-+ c0 c0 c0 c0 c0 c0
-+ c0 c0 cmp_q vcc vdig 0 equalizer_core
-vload  vload 0 {vdd}
-xload  out_p out_n vload 0 limamp_load
+* tap 0 is on the buffer; taps 1 to 4 load the line
+xline line_p line_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n
++ ib1 ib2 ib3 ib4 pdh pdhb vcc 0 delay_line
+xtap1 tap1_p tap1_n vcc 0 tap_input
+xtap2 tap2_p tap2_n vcc 0 tap_input
+xtap3 tap3_p tap3_n vcc 0 tap_input
+xtap4 tap4_p tap4_n vcc 0 tap_input
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xcore.tap1_p) v(xcore.tap1_n) v(xcore.tap2_p) v(xcore.tap2_n)
-+ v(xcore.tap3_p) v(xcore.tap3_n) v(xcore.tap4_p) v(xcore.tap4_n)
+save v(tap1_p) v(tap1_n) v(tap2_p) v(tap2_n) v(tap3_p) v(tap3_n) v(tap4_p) v(tap4_n)
 tran 1p 1.0n 0 2p
-let tap1 = v(xcore.tap1_p) - v(xcore.tap1_n)
-let tap2 = v(xcore.tap2_p) - v(xcore.tap2_n)
-let tap3 = v(xcore.tap3_p) - v(xcore.tap3_n)
-let tap4 = v(xcore.tap4_p) - v(xcore.tap4_n)
+let tap1 = v(tap1_p) - v(tap1_n)
+let tap2 = v(tap2_p) - v(tap2_n)
+let tap3 = v(tap3_p) - v(tap3_n)
+let tap4 = v(tap4_p) - v(tap4_n)
 wrdata line_step.dat tap1 tap2 tap3 tap4
 .endc
 .end

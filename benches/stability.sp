@@ -59,6 +59,82 @@ vpr4_n  shunt4_n return4_n dc 0 ac 0 180
 ipr4_p  0 shunt4_p dc 0 ac 0
 ipr4_n  0 shunt4_n dc 0 ac 0 180
 
+* ----------------------------------------------------------------------
+* Wire loads of the drawn line
+* ----------------------------------------------------------------------
+* The loops are broken inside the stages, so this bench runs the stage's
+* schematic and adds the wiring that the extraction of the drawn line
+* (signoff pex, parasitics "c") finds on each stage's nets: each net's
+* capacitance to everything but its partner lumped to vss, and the
+* partner's share across the pair. Stage 1's series tail has 24 fF, the
+* others 29 fF. ngspice's flattened names (xamp1.emitter_p) reach the
+* nets inside delay_stage_amp.
+.param cw_emitter_p=5.8f cw_emitter_n=6.5f cw_emitter_pn=2.36f
+.param cw_shunt_p=6.8f cw_shunt_n=5.8f cw_shunt_pn=1.86f
+.param cw_tap_p=7.9f cw_tap_n=8.1f cw_tap_pn=2.02f
+.param cw_out_p=15.8f cw_out_n=16.0f cw_out_pn=2.06f
+.param cw_shunt_tail=25.1f cw_follower=4.0f
+cwe1_p  xamp1.emitter_p 0 {cw_emitter_p}
+cwe1_n  xamp1.emitter_n 0 {cw_emitter_n}
+cwe1    xamp1.emitter_p xamp1.emitter_n {cw_emitter_pn}
+cws1_p  shunt1_p 0 {cw_shunt_p}
+cws1_n  shunt1_n 0 {cw_shunt_n}
+cws1    shunt1_p shunt1_n {cw_shunt_pn}
+cwt1_p  tap1_p 0 {cw_tap_p}
+cwt1_n  tap1_n 0 {cw_tap_n}
+cwt1    tap1_p tap1_n {cw_tap_pn}
+cwo1_p  link1_p 0 {cw_out_p}
+cwo1_n  link1_n 0 {cw_out_n}
+cwo1    link1_p link1_n {cw_out_pn}
+cwst1   xamp1.series_tail 0 24f
+cwht1   xamp1.shunt_tail 0 {cw_shunt_tail}
+cwfc1   xamp1.follower_collector 0 {cw_follower}
+cwe2_p  xamp2.emitter_p 0 {cw_emitter_p}
+cwe2_n  xamp2.emitter_n 0 {cw_emitter_n}
+cwe2    xamp2.emitter_p xamp2.emitter_n {cw_emitter_pn}
+cws2_p  shunt2_p 0 {cw_shunt_p}
+cws2_n  shunt2_n 0 {cw_shunt_n}
+cws2    shunt2_p shunt2_n {cw_shunt_pn}
+cwt2_p  tap2_p 0 {cw_tap_p}
+cwt2_n  tap2_n 0 {cw_tap_n}
+cwt2    tap2_p tap2_n {cw_tap_pn}
+cwo2_p  link2_p 0 {cw_out_p}
+cwo2_n  link2_n 0 {cw_out_n}
+cwo2    link2_p link2_n {cw_out_pn}
+cwst2   xamp2.series_tail 0 29.1f
+cwht2   xamp2.shunt_tail 0 {cw_shunt_tail}
+cwfc2   xamp2.follower_collector 0 {cw_follower}
+cwe3_p  xamp3.emitter_p 0 {cw_emitter_p}
+cwe3_n  xamp3.emitter_n 0 {cw_emitter_n}
+cwe3    xamp3.emitter_p xamp3.emitter_n {cw_emitter_pn}
+cws3_p  shunt3_p 0 {cw_shunt_p}
+cws3_n  shunt3_n 0 {cw_shunt_n}
+cws3    shunt3_p shunt3_n {cw_shunt_pn}
+cwt3_p  tap3_p 0 {cw_tap_p}
+cwt3_n  tap3_n 0 {cw_tap_n}
+cwt3    tap3_p tap3_n {cw_tap_pn}
+cwo3_p  link3_p 0 {cw_out_p}
+cwo3_n  link3_n 0 {cw_out_n}
+cwo3    link3_p link3_n {cw_out_pn}
+cwst3   xamp3.series_tail 0 29.1f
+cwht3   xamp3.shunt_tail 0 {cw_shunt_tail}
+cwfc3   xamp3.follower_collector 0 {cw_follower}
+cwe4_p  xamp4.emitter_p 0 {cw_emitter_p}
+cwe4_n  xamp4.emitter_n 0 {cw_emitter_n}
+cwe4    xamp4.emitter_p xamp4.emitter_n {cw_emitter_pn}
+cws4_p  shunt4_p 0 {cw_shunt_p}
+cws4_n  shunt4_n 0 {cw_shunt_n}
+cws4    shunt4_p shunt4_n {cw_shunt_pn}
+cwt4_p  tap4_p 0 {cw_tap_p}
+cwt4_n  tap4_n 0 {cw_tap_n}
+cwt4    tap4_p tap4_n {cw_tap_pn}
+cwo4_p  link4_p 0 {cw_out_p}
+cwo4_n  link4_n 0 {cw_out_n}
+cwo4    link4_p link4_n {cw_out_pn}
+cwst4   xamp4.series_tail 0 29.1f
+cwht4   xamp4.shunt_tail 0 {cw_shunt_tail}
+cwfc4   xamp4.follower_collector 0 {cw_follower}
+
 * stage 4 drives a full stage, whose input matches the line's dummy; the
 * comparator is absent here, so its bias output feeds this stage
 xdummy  link4_p link4_n tap5_p tap5_n link5_p link5_n ib_cmp pdh pdhb vcc 0 delay_stage

@@ -13,9 +13,10 @@
 * The same degeneration makes the quad's split depend on its current, so
 * a signal current m times the pair's standing current moves the weight
 * by about a*m^2 (a = 2IR/VT), up at middle codes and down at full code.
-* The pair therefore runs 3.5 mA a side with its signal current kept, and
-* the degeneration is 1.5 VT, which holds that error near 1 % at 200 mVppd
-* on the input. Six instances a device win back the feedthrough that
+* The pair therefore runs 3.5 mA a side, the input buffer's gain of 0.62
+* keeps m small, and the degeneration is 1.5 VT, which holds that error
+* near 1 % at 200 mVppd on the pins (2.5 mA a side left 25.0 dB of notch
+* at typical, against 28.9 dB here). Six instances a device win back the feedthrough that
 * 1.5 VT gives away. The summer bleeds the extra DC at the summing node.
 
 .subckt gilbert_tap in_p in_n ctl_p ctl_n out_p out_n ib pdh pdhb vcc vss

@@ -18,9 +18,9 @@ xqipa     tap_n in_p emitter_p vss npn13G2                $ 2 x 0.5 mA a side, l
 xqipb     tap_n in_p emitter_p vss npn13G2
 xqina     tap_p in_n emitter_n vss npn13G2
 xqinb     tap_p in_n emitter_n vss npn13G2
-xre_p     emitter_p pair_tail vss rppd w=1u l=1.1u        $ RE/2 350 ohm, unity gain into the loads
-xre_n     emitter_n pair_tail vss rppd w=1u l=1.1u
-xce       emitter_p emitter_n cap_cmim w=2u l=2u          $ CE 6 fF, lifts tap 0 to 30 GHz
+xre_p     emitter_p pair_tail vss rppd w=1u l=1.89u       $ RE/2 560 ohm, gain 0.62: 200 mVppd at the pins stays in the taps' linear range
+xre_n     emitter_n pair_tail vss rppd w=1u l=1.89u
+xce       emitter_p emitter_n cap_cmim w=1.5u l=1.5u      $ CE 3.4 fF, same 40 GHz zero with the larger RE
 xmtail    pair_tail ib vss vss sg13_hv_nmos w=200u l=1u ng=40 as=39.5p ad=38p ps=226u pd=215u     $ 2 mA
 
 * loads

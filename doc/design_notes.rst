@@ -160,3 +160,51 @@ corner is named.
    finished after 13 minutes, because the input edges force picosecond
    steps through about 4000 MOS devices. Supply current hardly depends on
    the signal, so the power benches park the input.
+
+5 Rated input, drawn line and review repairs
+============================================
+
+5.1 Notch lost at the rated input
+   With a 200 mVppd sine at the pins, the quad's split moved with the signal
+   current and the null of large against middle codes lost its balance:
+   14.9 dB at typical against 32.8 dB at small signal (third review,
+   DR-14). The attempts, each a ``signoff sim`` of the notch bench:
+
+   - More pair current at 2 VT of quad degeneration (3 and 3.5 mA a side)
+     gave 23.86 to 24.00 dB at typical, on the schematic line.
+   - 1.5 VT of degeneration, six instances a device and 3.5 mA a side gave
+     26.25 dB at typical on the schematic line, but 22.43 dB at typical and
+     15.83 dB at fast and -20 C once the extracted line replaced it (CI run
+     of 112cd3c), because the faster line's codes lean on larger weights.
+   - The input buffer's RE/2 went from 350 to 560 ohm (gain 0.62 from
+     1.0), so each tap's signal current is smaller against its bias:
+     28.92 dB at typical, 26.00 and 32.02 dB at -20 and 85 C.
+   - The same with the pair at 2.5 mA a side, to save 31 mW, gave 24.97 dB
+     at typical, so the pair stays at 3.5 mA a side.
+
+5.2 The extracted line is faster than its schematic
+   With the extracted line, the last-tap bandwidth at typical and 85 C rose
+   from 10.65 to 12.64 GHz and a stage's delay fell from 11.7 to 10.8 ps.
+   Without its capacitors the extracted netlist matched the schematic. The
+   tracks of emitter_p and emitter_n run side by side and add 2.36 fF
+   across the stage's 2 fF CE, which moves its zero down; and the
+   common-centroid order makes shunt_p to emitter_n 1.72 fF against 0.78 fF
+   for its mirror. The estimated wire loads that the schematic carried
+   inside the line (dropped when it was drawn) had slowed it more than the
+   real wiring does.
+
+5.3 Wake transient stopped at slow
+   The CI run of 112cd3c lost the wake bench at slow and one more corner
+   to "timestep too small" at 1.61 us, in the self-heating node of the
+   bench's limiting-amplifier load at a trim step. The load stands for the
+   next block, whose own bias hides that heating, so its devices run
+   without self-heating (selft=0); the macro's devices keep theirs.
+
+5.4 Line step row judged the undrawn blocks
+   The first step bench of the drawn line ran the whole core, so its row
+   was met only "on the schematic" of the buffer, taps, DACs, summer and
+   bias, which are not drawn. The bench now drives the line alone through
+   the buffer's 380 ohm loads and followers, and loads each tap point with
+   a tap's input (benches/tap_input.sp, whose sizes a test ties to
+   gilbert_tap.sp). The sharper step gives 10.3 % of overshoot at typical
+   and -20 C, where the whole core gave 4.2 %.

@@ -161,3 +161,75 @@ A second reading of the plan found the cases below.
      - The search takes a target. The notch figure is the worst depth over
        targets of 4, 5 and 6 GHz, each measured at its target.
      - notch bench
+
+4 Third review
+==============
+
+The third review (DR-14 to DR-20 of the review of the plan) was taken with
+the issue that drew the delay line. Each row says what changed and which
+bench or test shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - The notch held at small signal only: 14.9 dB at typical with a
+       200 mVppd sine at the pins, against 32.8 dB at 20 mVppd, because the
+       quad's emitter degeneration makes its split depend on the signal
+       current.
+     - serious
+     - The degeneration is 1.5 VT, matched at the diodes, each quad device
+       and diode is six instances, and the input buffer's gain is 0.62, so
+       the signal current stays small against the pair's 2.5 mA a side.
+       The notch bench measures the fundamental at the rated input in a
+       transient; the datasheet rates the input and plots the notch
+       against amplitude.
+     - notch bench: rows notch_rated_typical and notch_rated_corners;
+       `make amplitude`; tests/test_measure.py for the fundamental
+   * - DR-15
+     - The headroom bench gave about 100 mVppd at the pins, not 200.
+     - moderate
+     - The sources are sized for 200 mVppd at the pins, and the bench
+       says that the amplitude is the pins'.
+     - headroom bench; tests/test_headroom.py
+   * - DR-16
+     - The trim bench strobed 3 ns after a code change, where the logic
+       waits a clock period.
+     - moderate
+     - The bench strobes one 20 ns period after each code change, as the
+       logic does.
+     - trim bench; tests/test_trim_timing.py
+   * - DR-17
+     - The shunt loops were probed in differential mode only.
+     - minor
+     - A common-mode Tian probe of each shunt loop, with its peak loop
+       gain printed.
+     - stability bench: row stage_cm_loop
+   * - DR-18
+     - The tap's level-shift cascode sat near triode at slow and -20 C.
+     - minor
+     - The cascodes are four 10/0.5 um devices; the bench prints the
+       lowest VCE and the lowest cascode VDS - VDSAT.
+     - headroom bench: rows hbt_vce and tap_cascode_margin
+   * - DR-19
+     - Four block benches ran in no configuration.
+     - minor
+     - The line bench became the drawn line's step bench, the comparator
+       bench became a bench of the equalizer, and the tap and bias
+       benches went.
+     - signoff/delay_line.toml (line_step_overshoot); signoff/equalizer.toml
+       (comparator_decisions)
+   * - DR-20
+     - CI had no margin on its time limits.
+     - serious
+     - The wake transient runs its clock in the event domain with the
+       kit's default truncation tolerance; the notch bench sweeps its DC
+       codes in one deck and its rated tones over two periods; the trim
+       bench runs each sample in one deck.
+     - CI wall time and the table of bench CPU minutes in the README

@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------
 #
 # Writes doc/notch.png and doc/bandwidth.png from the typical runs of the
-# notch and bandwidth benches under build/signoff/equalizer/spec.
+# notch and bandwidth benches under build/signoff/equalizer/spec, and
+# doc/amplitude.png from doc/amplitude.csv (make amplitude).
 
 import json
 import sys
@@ -64,6 +65,36 @@ def bandwidth_plot(folders):
     figure.savefig(DOC / "bandwidth.png")
 
 
+def amplitude_plot(path):
+    lines = path.read_text().splitlines()
+    notes = [line[1:].strip() for line in lines if line.startswith("#")]
+    rows = [line.split(",") for line in lines if line and not line.startswith("#")]
+    header, rows = rows[0], rows[1:]
+    column = {name: k for k, name in enumerate(header)}
+    amplitude = np.array([float(row[column["input_mvppd"]]) for row in rows])
+    notch = np.array([float(row[column["notch_5ghz_db"]]) if row[column["notch_5ghz_db"]] else np.nan
+                      for row in rows])
+    gain = np.array([float(row[column["tap4_gain_db"]]) for row in rows])
+    compression = [note for note in notes if note.startswith("1 dB compression")]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=100, sharex=True)
+    upper.plot(amplitude, notch, "o-")
+    upper.axhline(25, color="grey", lw=0.8, ls="--")
+    upper.axvline(200, color="grey", lw=0.8)
+    upper.set_ylabel("5 GHz notch (dB)")
+    upper.set_title("Typical, 27 C: notch and full-weight tap against input amplitude", fontsize=9)
+    upper.grid(True, alpha=0.3)
+    lower.plot(amplitude, gain, "o-")
+    lower.axhline(-1, color="grey", lw=0.8, ls="--")
+    lower.axvline(200, color="grey", lw=0.8)
+    lower.set_xlabel("Input at the pins (mVppd)")
+    lower.set_ylabel("Tap 4 at +31 (dB re 20 mVppd)")
+    if compression:
+        lower.set_title(compression[0], fontsize=8)
+    lower.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / "amplitude.png")
+
+
 def main(argv):
     spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "equalizer" / "spec"
     notch_plot(spec / "notch" / "typical")
@@ -73,6 +104,7 @@ def main(argv):
     if missing:
         raise SystemExit("plots: no bandwidth data in %s" % ", ".join(missing))
     bandwidth_plot(runs)
+    amplitude_plot(DOC / "amplitude.csv")
 
 
 if __name__ == "__main__":

@@ -73,3 +73,29 @@ def test_missing_or_garbled_data_fails(tmp_path):
     garbled[100] = np.nan
     with pytest.raises(MeasureError):
         line_step.overshoot_pct(TIME, garbled)
+
+
+def device_sizes(path, names):
+    """w and l (or the model name) of each named instance, case-insensitive."""
+    sizes = {}
+    for line in path.read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        name = fields[0].lower().lstrip("x")
+        if name in names:
+            params = sorted(f for f in fields if f.startswith(("w=", "l=")))
+            model = [f for f in fields[1:] if "=" not in f][-1]
+            sizes[name] = (model, params)
+    return sizes
+
+
+def test_tap_input_load_matches_the_tap():
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    names = {"fol_p", "fol_n", "rshift_p", "rshift_n", "cshift_p", "cshift_n",
+             "in_p1", "in_p2", "in_p3", "in_n1", "in_n2", "in_n3", "rdegen_p", "rdegen_n"}
+    load = device_sizes(root / "benches" / "tap_input.sp", names)
+    tap = device_sizes(root / "circuits" / "gilbert_tap.sp", names)
+    assert set(load) == names
+    assert load == tap
