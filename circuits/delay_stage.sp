@@ -31,7 +31,8 @@ xq3pa     tap_p shunt_p shunt_tail vss npn13G2            $ 2 x 0.5 mA a side, l
 xq3pb     tap_p shunt_p shunt_tail vss npn13G2
 xq3na     tap_n shunt_n shunt_tail vss npn13G2
 xq3nb     tap_n shunt_n shunt_tail vss npn13G2
-xmtail3   shunt_tail ib vss vss sg13_hv_nmos w=200u l=1u ng=40 as=39.5p ad=38p ps=226u pd=215u  $ 2 mA
+xrtail3   shunt_tail shunt_sink vss rppd w=1.5u l=0.6u    $ 150 ohm, hides the tail's drain from the common-mode loop
+xmtail3   shunt_sink ib vss vss sg13_hv_nmos w=200u l=1u ng=40 as=39.5p ad=38p ps=226u pd=215u  $ 2 mA
 
 * loads
 xrl_p     vcc  tap_p  vss  rppd w=2u l=1.29u              $ 200 ohm, 0.40 V at 2 mA

@@ -208,3 +208,18 @@ corner is named.
    a tap's input (benches/tap_input.sp, whose sizes a test ties to
    gilbert_tap.sp). The sharper step gives 10.3 % of overshoot at typical
    and -20 C, where the whole core gave 4.2 %.
+
+5.5 Common-mode loop of the shunt pair
+   The peak common-mode loop gain of the shunt loops was 0.5474 at the fast
+   corner and -20 C on the stage schematic without wire loads, and 0.5245
+   with the extracted wiring, against at most 0.5 (row stage_cm_loop). The
+   2 mA tail's drain capacitance sat on the shunt pair's emitters and
+   lowered the common-mode tail impedance near 16 GHz, where the loop
+   peaked. A 150 ohm rppd (rtail3) now lies between the emitters and the
+   tail's drain, and the differential path is unchanged because the tail
+   is a common-mode node. The drawn line carries half of it on each side,
+   with both drain buses joined across the axis so that LVS merges the
+   halves. The ``signoff sim`` of the stability bench at fast, with the
+   wire loads of the new extraction, gives a peak of 0.3633 at -20 C
+   (now near 10 GHz) and a phase margin of 76.41 degrees. The same bench
+   at typical and slow peaks at 0.3655 at most (typical, -20 C).

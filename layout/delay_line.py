@@ -54,12 +54,16 @@ X_SERIES_TAIL = 2.4
 X_SERIES_LINK = 0.9
 X_FOLLOWER = 2 * COLUMN
 X_COLLECTOR = X_FOLLOWER + 1.23
+X_TAIL_RES = 13.0         # shunt tail resistor halves, clear of the clamps
+X_SINK = 24.0             # shunt tail drains across the axis, clear of the taps
 
 BLOCK = 2 * ROW + 0.05    # half height of the columns
 RES_Y = 16.0              # resistor origins, p side
 VCC_Y = 19.6              # vcc rail centre
 CLAMP_Y = 21.0            # clamp origins
+TAIL_RES_Y = 22.9         # shunt tail resistor, emitter contact
 PDHB_Y = 24.0             # pdhb rail centre
+SINK_Y = 25.0             # shunt tail drain jog
 TAIL_Y = (27.0, 34.6, 42.2)
 TAIL_X = 0.6
 VSS_X = 29.0
@@ -299,6 +303,8 @@ class Drawing:
         x_out = {k: x0 + PITCH + v for k, v in X_IN.items()}
         x_shunt = {k: x0 + v for k, v in X_SHUNT.items()}
         x_tap = {k: x0 + v for k, v in X_TAP.items()}
+        x_tail_res = x0 + X_TAIL_RES
+        x_sink = x0 + X_SINK
         ib_x = x0 + IB_X
 
         x_in, x_emitter = self.series_section(x0, x_shunt, ib_x)
@@ -362,12 +368,23 @@ class Drawing:
             self.via(3, x_out[polarity], bus)
 
             bus, gate_bar, rail, right = self.nmos_row("nmos_tail", 20, x0 + TAIL_X, side * TAIL_Y[1], flip,
-                                                       bus_to=shunt)
+                                                       bus_to=x_sink)
             self.tail_services(x0, gate_bar, rail, right, ib_x)
-            self.vwire(2, shunt, side * BLOCK, side * (CLAMP_Y + 1.9), PAD)
-            self.stack(shunt, side * (CLAMP_Y + 1.9), 2, 4)
-            self.vwire(4, shunt, side * (CLAMP_Y + 1.9), bus)
-            self.via(3, shunt, bus)
+            self.vwire(4, x_sink, 0.0, bus)
+            self.via(3, x_sink, bus)
+            self.vwire(2, shunt, side * BLOCK, side * TAIL_RES_Y, PAD)
+
+            # shunt tail resistor halves
+            # The halves must stay joined at both ends, the drains across the
+            # axis at x_sink, or LVS cannot merge them into rtail3.
+            near, far = self.resistor("rppd_tail", x_tail_res - 0.375, side * (TAIL_RES_Y + 0.28), flip)
+            self.hwire(2, shunt, x_tail_res, near)
+            self.via(1, x_tail_res, near)
+            self.via(1, x_tail_res, far)
+            self.vwire(2, x_tail_res, far, side * SINK_Y)
+            self.stack(x_tail_res, side * SINK_Y, 2, 3)
+            self.hwire(3, x_tail_res, x_sink, side * SINK_Y)
+            self.via(3, x_sink, side * SINK_Y)
 
             self.rails(x0, side)
 

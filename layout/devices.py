@@ -19,6 +19,7 @@ DEVICES = [
     ("rppd_rc",     "rppd",   {"w": "4u",    "l": "0.9u"}),
     ("rppd_rf",     "rppd",   {"w": "1u",    "l": "1.48u"}),
     ("rppd_dummy",  "rppd",   {"w": "2u",    "l": "3.02u"}),
+    ("rppd_tail",   "rppd",   {"w": "0.75u", "l": "0.6u"}),
     ("cmim_ce",     "cmim",   {"w": "1.2u",  "l": "1.2u"}),
     ("cmim_ct",     "cmim",   {"w": "3.5u",  "l": "3.5u"}),
     ("cmim_cf",     "cmim",   {"w": "1.65u", "l": "1.65u"}),
