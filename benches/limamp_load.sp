@@ -11,13 +11,11 @@
 cwire_p in_p vss 25f
 cwire_n in_n vss 25f
 
-* input pair, two instances a side; without self-heating, whose thermal
-* node stopped the wake transient at slow with a timestep too small at
-* one code step, and which the next block's own bias would hide anyway
-xq1a col_p in_p tail vss npn13G2 Nx=1 selft=0
-xq1b col_p in_p tail vss npn13G2 Nx=1 selft=0
-xq2a col_n in_n tail vss npn13G2 Nx=1 selft=0
-xq2b col_n in_n tail vss npn13G2 Nx=1 selft=0
+* input pair, two instances a side
+xq1a col_p in_p tail vss npn13G2 Nx=1
+xq1b col_p in_p tail vss npn13G2 Nx=1
+xq2a col_n in_n tail vss npn13G2 Nx=1
+xq2b col_n in_n tail vss npn13G2 Nx=1
 
 * loads and tail
 rload_p vcc col_p 200

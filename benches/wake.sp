@@ -84,10 +84,6 @@ xcore in_p in_n out_p out_n iref pd_analog
 * Transient from power-down
 * ----------------------------------------------------------------------
 
-* The truncation-error floor is reltol times chgtol, so chgtol is raised
-* tenfold with the project's reltol of 1e-4 to keep ngspice's default floor.
-.options chgtol=1e-13
-
 .control
 set wr_singlescale
 set wr_vecnames

@@ -195,10 +195,24 @@ corner is named.
 
 5.3 Wake transient stopped at slow
    The CI run of 112cd3c lost the wake bench at slow and one more corner
-   to "timestep too small" at 1.61 us, in the self-heating node of the
-   bench's limiting-amplifier load at a trim step. The load stands for the
-   next block, whose own bias hides that heating, so its devices run
-   without self-heating (selft=0); the macro's devices keep theirs.
+   to "timestep too small" at 1.61 us, and the first whole run with the
+   drawn line lost it at slow at 2.19 us, where the third search loads
+   every tap code at once. Each time ngspice named a device of the bench's
+   limiting-amplifier load, but the load was not the cause. Runs of the
+   same deck without the load's self-heating, with its collector resistors
+   halved, with trapezoidal integration, with hysteresis at the
+   comparator's bridge, with 150 ps or 1 ns DAC edges, and with a charge
+   floor of 3e-14 all stopped, at 2.19 us or, with 1 ns edges, at 1.83 us.
+   Only ngspice's own charge floor (chgtol of 1e-14, the other benches
+   raise it to 1e-13) ran through, at about twice the cost, with the kit's
+   note that its temperature limiting had received a NaN showing where the
+   Newton iterates went. The wake bench is now a command that runs the deck
+   with ngspice's own floor, and again with the raised floor if it stops
+   short, as the trim bench does. With the finer floor, Icarus's shim
+   reports an "Error: time reversal" of a few picoseconds when ngspice
+   rejects a time point; the run goes on, the bench passes that one line
+   and prints how often it came (shim_time_reversals), and every other
+   error still fails the run.
 
 5.4 Line step row judged the undrawn blocks
    The first step bench of the drawn line ran the whole core, so its row

@@ -42,8 +42,11 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, name, timeout_runs=None):
-    """Write deck as NAME.sp in folder, run it, and return its log text."""
+def run(deck, folder, name, timeout_runs=None, tolerated=None):
+    """Write deck as NAME.sp in folder, run it, and return its log text.
+
+    tolerated: a pattern of log lines that are not failures.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not (folder / ".spiceinit").exists():
@@ -57,7 +60,8 @@ def run(deck, folder, name, timeout_runs=None):
     if result.returncode != 0:
         raise SimulationError("%s: ngspice exit %d\n%s" % (name, result.returncode, log[-2000:]))
     bad = [line for line in log.splitlines()
-           if FAILURES.search(line) and "warning" not in line.lower()]
+           if FAILURES.search(line) and "warning" not in line.lower()
+           and not (tolerated and re.search(tolerated, line))]
     if bad:
         raise SimulationError("%s: %s" % (name, bad[0]))
     return log

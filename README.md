@@ -18,31 +18,11 @@ in_p/n -> input_buffer -> delay_stage -> delay_stage -> delay_stage -> delay_sta
 
 ## Results
 
-The table below is the `signoff run` of `.ci/run` on a clean clone of commit 17e6e52, which took 1632 s of wall time on 8 cores. Each figure is the worst over the corners, temperatures and mismatch samples that its row names, and every figure is from the schematic with estimated wire loads, because no block is drawn yet. Rows that are not measured stand in `signoff/pending`.
+The table below is the `signoff run` of `.ci/run` on a clean clone of commit COMMIT, which took WALL s of wall time on 8 cores. Each figure is the worst over the corners, temperatures and mismatch samples that its row names. The delay line is simulated as drawn and extracted (capacitance only). Every other block is still its schematic, which is what "met on the schematic" means. Rows that are not measured stand in `signoff/pending`.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Notch between 4 and 6 GHz below the 300 MHz gain, codes chosen by the model, typical | at least 25 dB | 33.97 dB | typical | met on the schematic |
-| Notch between 4 and 6 GHz below the 300 MHz gain, codes chosen by the model, every corner, extracted line | at least 18 dB | 29.713 dB | typical temp=-20 | met on the schematic |
-| Last-tap -3 dB bandwidth, every corner, extracted line | at least 7 GHz | 9.382 GHz | slow temp=85 | met on the schematic |
-| Last-tap -3 dB bandwidth, stretch | at least 9 GHz | 9.382 GHz | slow temp=85 | met on the schematic (stretch) |
-| Untrimmed zero-weight feedthrough below full weight at 1 GHz, worst tap, every corner and mismatch | at least 26 dB | 32.284 dB | fast sample 8 | met on the schematic |
-| Output offset magnitude after trim, every corner and mismatch | at most 5 mV | 2.467 mV | typical sample 6 | met on the schematic |
-| Output offset magnitude before trim, reported | reported | 7.316 mV | typical sample 1 | measured on the schematic (stretch) |
-| From power-down release to bias settled and trim complete, with the logic | at most 2 us | 1.7311 us | typical | met on the schematic |
-| Power-down current from every supply, bench reference excluded | at most 10 uA | 6.9224 uA | fast | met on the schematic |
-| Active power from every supply | at most 260 mW | 167.4 mW | typical | met on the schematic |
-| Largest collector-emitter voltage of any npn in operation | at most 1.5 V | 1.4052 V | slow temp=-20 | met on the schematic |
-| Phase margin of every Cherry-Hooper shunt loop | at least 45 deg | 79.81 deg | fast temp=-20 | met on the schematic |
-| Each tap alone, model against transistors, up to 6 GHz | at most 1.5 dB | not measured | - | not measured |
-| Self-checking logic bench around the model, failures | at most 0 | 0 | typical | met |
-| Unknown outputs after reset in Icarus | at most 0 | 0 | typical | met |
-| Worst setup slack, slow and fast corners, 5 % derate | at least 0 | not measured | - | not measured |
-| Worst hold slack, slow and fast corners, 5 % derate | at least 0 | not measured | - | not measured |
-| Violations left after detailed routing | at most 0 | not measured | - | not measured |
-| Output offset at the end of the wake-up run, against a known output imbalance of about 9 mV | at most 5 mV | 1.393 mV | typical | met on the schematic |
+TABLE
 
-Before the trim, the output offset with the notch codes loaded ranged from 0.62 to 12.4 mV over the 30 mismatch samples of the same run. The last row is the project's own, not the specification's.
+The input is rated at 200 mVppd differential at the pins. The two rows of the notch at the rated input and the last four rows are the project's own, not the specification's. The drawn line has its own configuration, `signoff/delay_line.toml`, which runs DRC, LVS, extraction and the step response of the line alone (LINESTEP).
 
 ## Use
 
@@ -70,14 +50,31 @@ The folders are listed in the table below.
 | logic/ | `equalizer_control.sv`, its testbenches and the build of its simulation image and gate netlist |
 | model/ | fit, code search, trim search and measurement code |
 | benches/ | ngspice decks and command benches |
-| signoff/ | the configuration, the copied limits and the pending list |
-| tests/ | tests of the measurement, fit and search code; `cases/` |
+| layout/ | the delay line's layout script (gdstk), its kit PCells (KLayout) and its picture |
+| signoff/ | the configurations, the copied limits, the pending list and the crossed corners |
+| tests/ | tests of the measurement, fit and search code; `cases/` and the planted faults in `faults/` |
 | doc/ | datasheet, design review and design notes |
 
 ## Dependencies
 
-`.ci/run` installs the Python packages from PyPI (numpy, scipy, matplotlib, gdstk, pytest) and checks that ngspice (with its shared library), Icarus Verilog, Yosys and `signoff` are on the path. The IHP SG13G2 PDK is expected under `$PDK_ROOT/ihp-sg13g2`.
+`.ci/run` installs the Python packages from PyPI (numpy, scipy, matplotlib, gdstk, pytest) and checks that ngspice (with its shared library), Icarus Verilog, Yosys and `signoff` are on the path. The kit's PCells are drawn by KLayout's Python module, run with `$PYTHON_EXE`. The IHP SG13G2 PDK is expected under `$PDK_ROOT/ihp-sg13g2`.
 
-## Block benches
+## Build targets
 
-`benches/line_ac.sp`, `benches/tap_ac.sp`, `benches/bias_tb.sp` and `benches/comparator_tb.sp` are the block benches used while the blocks were sized. They are not part of the sign-off. The line, tap and comparator benches feed bias from ideal current sources that stand in for the bias block, while every sign-off bench uses the bias block itself.
+The make targets are listed in the table below.
+
+| Target | Does |
+|---|---|
+| `make all` | logic image and gate netlist, kit PCells and the drawn delay line (build/gds) |
+| `make test` | the Python tests and `signoff run` of every configuration in `signoff/` |
+| `make codes TARGET_GHZ=5 CORNER=typical` | tap codes for a notch, from the model, checked on the whole circuit |
+| `make amplitude` | notch and tap compression against input amplitude at typical, into doc/amplitude.csv |
+| `make plots` | the datasheet's plots from the last sign-off run and doc/amplitude.csv |
+| `make layout_plot` | doc/delay_line_layout.png from the drawn line |
+| `make crossed` | the crossed corners, outside CI (signoff/crossed/corners.toml) |
+
+## CI time
+
+CI ran in WALL s of wall time on 8 cores, against a target of 30 minutes. The CPU minutes of each bench in that run are listed in the table below, with the longest single run.
+
+CPUTABLE
