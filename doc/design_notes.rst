@@ -237,3 +237,13 @@ corner is named.
    wire loads of the new extraction, gives a peak of 0.3633 at -20 C
    (now near 10 GHz) and a phase margin of 76.41 degrees. The same bench
    at typical and slow peaks at 0.3655 at most (typical, -20 C).
+
+5.6 Extraction slows every transient
+   Magic extracts each finger of a multi-finger MOS as a device of its
+   own, so the drawn line carries 558 MOS where its schematic has about
+   50, and a trim sample took about 5 minutes where the schematic line
+   took 3.3. Joining parallel fingers into one device with m set (558 to
+   68 MOS) made the wake bench's operating point fail at slow, so the
+   extraction is simulated as Magic writes it, and CI pays for it (see the
+   README's table of bench minutes).
+
