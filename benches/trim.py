@@ -143,7 +143,8 @@ def main(argv):
 
         # ngspice's library can't load a second sample's models, so the
         # next settings run in a process of their own
-        print("# settings %d stopped: %s" % (number, str(err).splitlines()[0][:160]), flush=True)
+        # the log keeps ngspice's message; trim_settings shows the retry
+        print("# settings %d stopped short, see %s" % (number, log), flush=True)
         sys.exit(subprocess.run([sys.executable, "-m", "benches.trim", "--settings", str(number + 1)]).returncode)
     print("trim_settings = %d" % number)
     for name, value in figures.items():

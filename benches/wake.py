@@ -54,7 +54,8 @@ def main():
         except ngspice.SimulationError as err:
             if TIMESTEP_TOO_SMALL not in str(err).lower() or number == len(SETTINGS) - 1:
                 raise
-            print("# settings %d stopped: %s" % (number, str(err).splitlines()[0][:160]), flush=True)
+            # the log keeps ngspice's message; wake_settings shows the retry
+            print("# settings %d stopped short, see wake_%d.log" % (number, number), flush=True)
     print("wake_settings = %d" % number)
     print("shim_time_reversals = %d" % len(re.findall(TIME_REVERSAL, log, re.MULTILINE)))
     post.wake(folder, float(os.environ.get("SIGNOFF_VDIG", "nan")))

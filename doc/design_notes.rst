@@ -247,3 +247,128 @@ corner is named.
    extraction is simulated as Magic writes it, and CI pays for it (see the
    README's table of bench minutes).
 
+
+6 Crossed corners
+=================
+
+The locked corners move process, supply, temperature and every device
+family together. signoff/crossed/corners.toml crosses them where the
+specification's ranges allow, and each block's shortest bench ran once at
+each crossing (``signoff run signoff/crossed/corners.toml`` on the circuits of
+commit 83268f7, unchanged since, then ``signoff sim`` of feedthrough, trim and wake for
+the runs that the first pass left out). The crossings are listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 34
+
+   * - Crossing
+     - MOS
+     - Supply
+     - Temperature
+     - Devices
+   * - slow_cold_high
+     - ss
+     - 3.465 V
+     - -20 C
+     - res, cap and hbt wcs
+   * - fast_hot_low
+     - ff
+     - 3.135 V
+     - 85 C
+     - res, cap and hbt bcs
+   * - slow_devices_fast_passives
+     - ss
+     - 3.135 V
+     - -20 C
+     - hbt wcs, res and cap bcs
+   * - fast_devices_slow_passives
+     - ff
+     - 3.465 V
+     - 85 C
+     - hbt bcs, res and cap wcs
+
+The worst figure of each bench over the crossings is given in the table
+below. No row that was measured missed its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 28
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - Notch, small signal
+     - at least 18 dB
+     - 34.77 dB
+     - fast_devices_slow_passives
+   * - Notch, 200 mVppd at the pins
+     - at least 18 dB
+     - 26.50 dB
+     - fast_devices_slow_passives
+   * - Last-tap bandwidth
+     - at least 7 GHz
+     - 12.23 GHz
+     - slow_cold_high
+   * - Feedthrough, 10 samples a crossing
+     - at least 26 dB
+     - 29.73 dB
+     - slow_devices_fast_passives, sample 7
+   * - Trimmed offset, 3 samples a crossing
+     - at most 5 mV
+     - 1.97 mV
+     - fast_devices_slow_passives
+   * - Wake-up time
+     - at most 2 us
+     - 1.731 us
+     - three crossings
+   * - Offset at the end of the wake-up run
+     - at most 5 mV
+     - 1.39 mV
+     - slow_cold_high
+   * - Power-down current
+     - at most 10 uA
+     - 6.93 uA
+     - fast_devices_slow_passives
+   * - Active power (held at typical only)
+     - reported
+     - 268.4 mW
+     - fast_devices_slow_passives
+   * - Largest VCE
+     - at most 1.5 V
+     - 1.436 V
+     - slow_cold_high
+   * - Cascode VDS - VDSAT
+     - at least 0.05 V
+     - 0.494 V
+     - slow_devices_fast_passives
+   * - Shunt-loop phase margin
+     - at least 45 deg
+     - 78.3 deg
+     - slow_cold_high
+   * - Common-mode loop peak
+     - at most 0.5
+     - 0.374
+     - fast_devices_slow_passives
+
+Some runs gave no figure, because ngspice stopped with a timestep too
+small. They are listed below.
+
+- Wake-up at fast_devices_slow_passives: both settings of the wake bench
+  stopped at 0.124 us, in the settle phase.
+- Wake-up at fast_hot_low with the first deck, at 0.947 us. The wake bench
+  as a command then ran through (1.731 us, 0.49 mV).
+- Active power at slow_cold_high (no operating point for the core's
+  transient) and at fast_hot_low (the gate netlist's transient stopped at
+  6.6 ns on the clock node).
+- Trim sample 3 at slow_devices_fast_passives stopped with the raised
+  charge floor and finished with ngspice's own (0.15 mV), but the bench
+  echoed ngspice's message, so signoff voided the run. The bench now
+  writes that message only to its log and shows the retry in
+  trim_settings.
+
+Active power reached 268.4 mW with fast devices, slow passives, 3.465 V and
+85 C, above the 260 mW that the specification holds at the typical corner
+only. At typical it is 247 mW.

@@ -71,19 +71,24 @@ def amplitude_plot(path):
     rows = [line.split(",") for line in lines if line and not line.startswith("#")]
     header, rows = rows[0], rows[1:]
     column = {name: k for k, name in enumerate(header)}
-    amplitude = np.array([float(row[column["input_mvppd"]]) for row in rows])
-    notch = np.array([float(row[column["notch_5ghz_db"]]) if row[column["notch_5ghz_db"]] else np.nan
-                      for row in rows])
-    gain = np.array([float(row[column["tap4_gain_db"]]) for row in rows])
+    def number(text):
+        try:
+            return float(text)
+        except ValueError:
+            return np.nan
+
+    amplitude = np.array([number(row[column["input_mvppd"]]) for row in rows])
+    notch = np.array([number(row[column["notch_5ghz_db"]]) for row in rows])
+    gain = np.array([number(row[column["tap4_gain_db"]]) for row in rows])
     compression = [note for note in notes if note.startswith("1 dB compression")]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=100, sharex=True)
-    upper.plot(amplitude, notch, "o-")
+    upper.plot(amplitude[np.isfinite(notch)], notch[np.isfinite(notch)], "o-")
     upper.axhline(25, color="grey", lw=0.8, ls="--")
     upper.axvline(200, color="grey", lw=0.8)
     upper.set_ylabel("5 GHz notch (dB)")
     upper.set_title("Typical, 27 C: notch and full-weight tap against input amplitude", fontsize=9)
     upper.grid(True, alpha=0.3)
-    lower.plot(amplitude, gain, "o-")
+    lower.plot(amplitude[np.isfinite(gain)], gain[np.isfinite(gain)], "o-")
     lower.axhline(-1, color="grey", lw=0.8, ls="--")
     lower.axvline(200, color="grey", lw=0.8)
     lower.set_xlabel("Input at the pins (mVppd)")
