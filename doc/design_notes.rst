@@ -212,7 +212,14 @@ corner is named.
    reports an "Error: time reversal" of a few picoseconds when ngspice
    rejects a time point; the run goes on, the bench passes that one line
    and prints how often it came (shim_time_reversals), and every other
-   error still fails the run.
+   error still fails the run. A CI run of 85496b5, stopped before its end
+   because of the trim case below, showed the fast corner stopping with
+   ngspice's own floor at 0.73 us, on the comparator's clock level shifter
+   (ck_b), and being taken again with the raised floor, so neither setting
+   holds at every corner and the retry stays. The trim bench echoed
+   ngspice's message when it retried (slow, sample 2, in the same run),
+   which signoff takes as a failed run; both benches now leave that
+   message in their logs and show the retry in their settings figure.
 
 5.4 Line step row judged the undrawn blocks
    The first step bench of the drawn line ran the whole core, so its row
