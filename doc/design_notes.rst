@@ -221,6 +221,45 @@ corner is named.
    which signoff takes as a failed run; both benches now leave that
    message in their logs and show the retry in their settings figure.
 
+   The CI run of ce41dc0 still lost the wake rows at typical (both floors
+   stopped at 2.19 us) and fast (0.73 and 0.95 us); slow ran with
+   ngspice's own floor. Decks of that run, rerun by hand, gave the table
+   below, so no setting tried holds at every corner and the wake rows stay
+   failed until one is found.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Setting
+        - typical
+        - slow
+        - fast
+      * - gear, ngspice's floor
+        - stops, 2.19 us
+        - runs
+        - stops, 0.73 us
+      * - gear, chgtol 1e-13
+        - stops, 2.19 us
+        - not run
+        - stops, 0.95 us
+      * - trapezoidal, chgtol 1e-13
+        - stops, 1.73 us
+        - stops, 2.19 us
+        - runs
+      * - gear, chgtol 1e-13, 0.5 ns step
+        - not run
+        - not run
+        - runs
+      * - gear, chgtol 1e-13, gmin 1e-11
+        - not run
+        - not run
+        - stops, 0.13 us
+      * - gear, chgtol 1e-13, no bypass
+        - not run
+        - not run
+        - stops, 0.95 us
+
 5.4 Line step row judged the undrawn blocks
    The first step bench of the drawn line ran the whole core, so its row
    was met only "on the schematic" of the buffer, taps, DACs, summer and
