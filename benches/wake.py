@@ -23,13 +23,14 @@ TIMESTEP_TOO_SMALL = "timestep too small"
 # picoseconds moves no decision, and the run goes on; the count is printed.
 TIME_REVERSAL = r"^Error: time reversal \(.*\) in Icarus Shim VPI!$"
 
-# Numerical settings, tried in turn. With the charge floor of the other
-# benches (chgtol raised to 1e-13) the transient at slow stopped with a
-# timestep too small at 2.19 us, where the third search loads every tap
-# code at once, and a floor of 3e-14 or slower DAC edges did not help.
-# ngspice's own floor passed there at about twice the cost, so it comes
-# first, and a run stopped so is taken again with the raised floor.
-SETTINGS = ["", ".options chgtol=1e-13\n"]
+# Numerical settings, tried in turn. With a 2 ns step limit neither the
+# raised charge floor of the other benches (chgtol 1e-13) nor ngspice's
+# own held at every corner: Newton stopped with a timestep too small at
+# 2.19 us, where the third search loads every tap code at once, or in a
+# search at fast. The deck's 0.5 ns limit with the raised floor ran
+# through at every corner; a run stopped all the same is taken again with
+# ngspice's own floor.
+SETTINGS = [".options chgtol=1e-13\n", ""]
 
 
 def wake_deck(header, netlist, options):

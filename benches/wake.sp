@@ -93,7 +93,7 @@ set wr_vecnames
 set xtrtol=7
 
 save vvcc#branch out_p out_n ready pd
-tran 200p 2.7u 0 2n
+tran 200p 2.7u 0 0.5n
 let i_vcc = vvcc#branch
 let v_out = v(out_p) - v(out_n)
 let v_ready = v(ready)

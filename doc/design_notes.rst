@@ -206,9 +206,9 @@ corner is named.
    Only ngspice's own charge floor (chgtol of 1e-14, the other benches
    raise it to 1e-13) ran through, at about twice the cost, with the kit's
    note that its temperature limiting had received a NaN showing where the
-   Newton iterates went. The wake bench is now a command that runs the deck
-   with ngspice's own floor, and again with the raised floor if it stops
-   short, as the trim bench does. With the finer floor, Icarus's shim
+   Newton iterates went. The wake bench became a command that runs the
+   deck with one floor, and again with the other if it stops short, as the
+   trim bench does (the order is given below). With the finer floor, Icarus's shim
    reports an "Error: time reversal" of a few picoseconds when ngspice
    rejects a time point; the run goes on, the bench passes that one line
    and prints how often it came (shim_time_reversals), and every other
@@ -224,8 +224,10 @@ corner is named.
    The CI run of ce41dc0 still lost the wake rows at typical (both floors
    stopped at 2.19 us) and fast (0.73 and 0.95 us); slow ran with
    ngspice's own floor. Decks of that run, rerun by hand, gave the table
-   below, so no setting tried holds at every corner and the wake rows stay
-   failed until one is found.
+   below. Only gear with the raised floor and a 0.5 ns step limit ran
+   through at every corner (1.731 us at each; 0.90 and 0.96 mV at typical
+   and slow), so the deck now limits its step to 0.5 ns and the bench
+   tries the raised floor first. That setting has not yet run in CI.
 
    .. list-table::
       :header-rows: 1
@@ -248,8 +250,8 @@ corner is named.
         - stops, 2.19 us
         - runs
       * - gear, chgtol 1e-13, 0.5 ns step
-        - not run
-        - not run
+        - runs
+        - runs
         - runs
       * - gear, chgtol 1e-13, gmin 1e-11
         - not run
