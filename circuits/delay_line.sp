@@ -23,7 +23,7 @@ xrdc      vcc dummy_collector vss rppd w=2u l=3.02u                $ 425 ohm, 0.
 xrde_p    dummy_emitter_p dummy_tail vss rppd w=1u l=0.81u         $ RE/2 275 ohm
 xrde_n    dummy_emitter_n dummy_tail vss rppd w=1u l=0.81u
 xcde      dummy_emitter_p dummy_emitter_n cap_cmim w=1.2u l=1.2u   $ CE 2 fF
-xmdtail   dummy_tail ib4 vss vss sg13_hv_nmos w=200u l=1u ng=40 as=39.5p ad=38p ps=226u pd=215u $ 2 mA
+xmdtail   dummy_tail ib4 vss vss sg13_hv_nmos w=200u l=1u ng=10 as=44p   ad=38p ps=244u pd=204u $ 2 mA, 20 um fingers
 xswd_p    link4_p pdhb dummy_emitter_p vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ power-down VBE clamp
 xswd_n    link4_n pdhb dummy_emitter_n vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends delay_line

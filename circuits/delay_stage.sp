@@ -9,7 +9,9 @@
 + ib pdh pdhb vcc vss
 
 * bias mirror reference
-xmref     ib   ib   vss  vss  sg13_hv_nmos w=10u  l=1u ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u   $ 100 uA, 5 um fingers shared by every tail
+* The tails have 20 um fingers against the reference's 5 um, so they
+* carry about 2 % under the 20:1 ratio at 27 C and 4 % under at -20 C.
+xmref     ib   ib   vss  vss  sg13_hv_nmos w=10u  l=1u ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u   $ 100 uA, 5 um fingers
 xmoff     ib   pdh  vss  vss  sg13_hv_nmos w=1u   l=0.45u    as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ gate line to vss in power-down
 
 * series-feedback pair
@@ -24,7 +26,7 @@ xq1nb     shunt_n in_n emitter_n vss npn13G2
 xre_p     emitter_p series_tail vss rppd w=1u l=0.81u     $ RE/2 275 ohm, sets the stage gain with RF
 xre_n     emitter_n series_tail vss rppd w=1u l=0.81u
 xce       emitter_p emitter_n cap_cmim w=1.2u l=1.2u      $ CE 2 fF, the smallest MIM
-xmtail1   series_tail ib vss vss sg13_hv_nmos w=200u l=1u ng=40 as=39.5p ad=38p ps=226u pd=215u  $ 2 mA
+xmtail1   series_tail ib vss vss sg13_hv_nmos w=200u l=1u ng=10 as=44p   ad=38p ps=244u pd=204u  $ 2 mA, 20 um fingers
 
 * shunt-feedback pair
 xq3pa     tap_p shunt_p shunt_tail vss npn13G2            $ 2 x 0.5 mA a side, loop gain near 4.5
@@ -32,7 +34,7 @@ xq3pb     tap_p shunt_p shunt_tail vss npn13G2
 xq3na     tap_n shunt_n shunt_tail vss npn13G2
 xq3nb     tap_n shunt_n shunt_tail vss npn13G2
 xrtail3   shunt_tail shunt_sink vss rppd w=1.5u l=0.6u    $ 150 ohm, hides the tail's drain from the common-mode loop
-xmtail3   shunt_sink ib vss vss sg13_hv_nmos w=200u l=1u ng=40 as=39.5p ad=38p ps=226u pd=215u  $ 2 mA
+xmtail3   shunt_sink ib vss vss sg13_hv_nmos w=200u l=1u ng=10 as=44p   ad=38p ps=244u pd=204u  $ 2 mA, 20 um fingers
 
 * loads
 xrl_p     vcc  tap_p  vss  rppd w=2u l=1.29u              $ 200 ohm, 0.40 V at 2 mA
@@ -45,8 +47,8 @@ xqfpa     follower_collector tap_p out_p vss npn13G2      $ 2 x 0.5 mA a side, d
 xqfpb     follower_collector tap_p out_p vss npn13G2
 xqfna     follower_collector tap_n out_n vss npn13G2
 xqfnb     follower_collector tap_n out_n vss npn13G2
-xmtailf_p out_p ib vss vss sg13_hv_nmos w=100u l=1u ng=20 as=20.5p ad=19p ps=118u pd=108u      $ 1 mA
-xmtailf_n out_n ib vss vss sg13_hv_nmos w=100u l=1u ng=20 as=20.5p ad=19p ps=118u pd=108u
+xmtailf_p out_p ib vss vss sg13_hv_nmos w=100u l=1u ng=5  as=22p   ad=22p ps=122u pd=122u      $ 1 mA, 20 um fingers
+xmtailf_n out_n ib vss vss sg13_hv_nmos w=100u l=1u ng=5  as=22p   ad=22p ps=122u pd=122u
 
 * power-down VBE clamps
 xsw1_p    in_p    pdhb emitter_p  vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ small, carries no DC

@@ -64,10 +64,13 @@ CLAMP_Y = 21.0            # clamp origins
 TAIL_RES_Y = 22.9         # shunt tail resistor, emitter contact
 PDHB_Y = 24.0             # pdhb rail centre
 SINK_Y = 25.0             # shunt tail drain jog
-TAIL_Y = (27.0, 34.6, 42.2)
-TAIL_X = 0.6
+TAIL_Y = 27.0             # tail row, near end of the channels
 VSS_X = 29.0
 IB_X = 29.9
+
+# tail halves side by side, drain bus heights from the near end
+TAIL_X = {"series": 0.6, "sink": 10.6, "follower": 20.6}
+TAIL_BUS = {"follower": 2.0, "series": 4.0, "sink": 6.0}
 
 
 def sign_of(polarity):
@@ -176,10 +179,11 @@ class Drawing:
             ends.append((x + strip, y + sign * 0.5))
         return ends, gate, (tie, y + sign * 0.5)
 
-    def nmos_row(self, name, fingers, x, y, flip, width=5.0, length=1.0, bus_to=None):
+    def nmos_row(self, name, fingers, x, y, flip, width=5.0, length=1.0, bus_to=None, bus_at=None):
         """HV NMOS with its gates joined beyond the far end, sources down to a
-        tied vss rail on the near side and drains on a Metal3 bus; returns
-        the bus height, the gate bar's ends and the rail height."""
+        tied vss rail on the near side and drains on a Metal3 bus bus_at from
+        the near end (mid channel by default); returns the bus height, the
+        gate bar's ends and the rail height."""
         sign = -1 if flip else 1
         self.place(self.device[name], x, y, mirror=flip)
         pitch = length + 0.38
@@ -203,7 +207,7 @@ class Drawing:
         while position + 0.08 < right - 0.07:
             self.contact(position, rail)
             position += 0.4
-        bus = y + sign * width / 2
+        bus = y + sign * (width / 2 if bus_at is None else bus_at)
         for k, strip in enumerate(strips):
             if k % 2 == 0:
                 self.rect(METAL[1], strip - 0.08, y, strip + 0.08, rail)
@@ -263,7 +267,7 @@ class Drawing:
         self.column(x0, x_in, collector, x_emitter)
         self.track_pair(x_emitter, CLAMP_TOP)
         self.emitter_capacitor(x0)
-        self.vwire(4, x_series_tail, -TAIL_Y[2] - 2.5, TAIL_Y[2] + 2.5)
+        self.vwire(4, x_series_tail, -TAIL_Y - TAIL_BUS["series"], TAIL_Y + TAIL_BUS["series"])
 
         for polarity in ("p", "n"):
             side = sign_of(polarity)
@@ -278,11 +282,16 @@ class Drawing:
             ends, gate, tie = self.clamp(x0 - 1.4, side * CLAMP_Y, flip)
             self.clamp_wiring(ends, gate, tie, x_in[polarity], x_emitter[polarity], polarity)
 
-            bus, gate_bar, rail, right = self.nmos_row("nmos_tail", 20, x0 + TAIL_X, side * TAIL_Y[2], flip,
-                                                       bus_to=x_series_tail)
+            bus, gate_bar, rail, right = self.tail(x0, "series", side, x_series_tail)
             self.via(3, x_series_tail, bus)
             self.tail_services(x0, gate_bar, rail, right, ib_x)
         return x_in, x_emitter
+
+    def tail(self, x0, role, side, bus_to):
+        """One tail half, 5 fingers of 20 um. Every drain bus has its own
+        height, so a bus can cross a neighbour on its way to its track."""
+        return self.nmos_row("nmos_tail", 5, x0 + TAIL_X[role], side * TAIL_Y, side < 0, width=20.0,
+                             bus_to=bus_to, bus_at=TAIL_BUS[role])
 
     def tail_services(self, x0, gate_bar, rail, right, ib_x):
         """Ties a tail row's rail to the vss strap and its gates to the ib line."""
@@ -359,16 +368,14 @@ class Drawing:
             self.clamp_wiring(ends, gate, tie, x_tap[polarity], x_out[polarity], polarity)
 
             # follower and shunt tails
-            bus, gate_bar, rail, right = self.nmos_row("nmos_tail", 20, x0 + TAIL_X, side * TAIL_Y[0], flip,
-                                                       bus_to=x_out[polarity])
+            bus, gate_bar, rail, right = self.tail(x0, "follower", side, x_out[polarity])
             self.tail_services(x0, gate_bar, rail, right, ib_x)
-            self.vwire(2, x_out[polarity], side * CLAMP_TOP, side * (TAIL_Y[0] - 1.9))
-            self.stack(x_out[polarity], side * (TAIL_Y[0] - 1.9), 2, 4)
-            self.vwire(4, x_out[polarity], side * (TAIL_Y[0] - 1.9), bus)
+            self.vwire(2, x_out[polarity], side * CLAMP_TOP, side * (TAIL_Y - 1.9))
+            self.stack(x_out[polarity], side * (TAIL_Y - 1.9), 2, 4)
+            self.vwire(4, x_out[polarity], side * (TAIL_Y - 1.9), bus)
             self.via(3, x_out[polarity], bus)
 
-            bus, gate_bar, rail, right = self.nmos_row("nmos_tail", 20, x0 + TAIL_X, side * TAIL_Y[1], flip,
-                                                       bus_to=x_sink)
+            bus, gate_bar, rail, right = self.tail(x0, "sink", side, x_sink)
             self.tail_services(x0, gate_bar, rail, right, ib_x)
             self.vwire(4, x_sink, 0.0, bus)
             self.via(3, x_sink, bus)
@@ -390,7 +397,7 @@ class Drawing:
 
         self.vss_strap(x0)
         self.bias_reference(x0, ib_x)
-        self.vwire(4, ib_x, -BIAS_Y - 5.4, TAIL_Y[2] + 5.33)
+        self.vwire(4, ib_x, -BIAS_Y - 5.4, TAIL_Y + 20.53)
         self.label(4, ports["ib"], ib_x, 0.0)
         self.label(2, ports["tap_p"], x_tap["p"], CLAMP_TOP)
         self.label(2, ports["tap_n"], x_tap["n"], -CLAMP_TOP)
@@ -400,11 +407,11 @@ class Drawing:
         self.hwire(3, x0 - 4.0, x0 + PITCH - 4.0, side * PDHB_Y, 0.6)
 
     def vss_strap(self, x0):
-        self.vwire(2, x0 + VSS_X, -TAIL_Y[0] + 1.2, -BIAS_Y + 1.2, 0.6)
-        self.vwire(2, x0 + VSS_X, TAIL_Y[0] - 1.2, VSS_Y, 0.6)
+        self.vwire(2, x0 + VSS_X, -TAIL_Y + 1.2, -BIAS_Y + 1.2, 0.6)
+        self.vwire(2, x0 + VSS_X, TAIL_Y - 1.2, VSS_Y, 0.6)
         self.via(2, x0 + VSS_X, VSS_Y)
-        self.vwire(4, x0 + VSS_X, -TAIL_Y[2] - 1.2, TAIL_Y[2] + 1.2, 0.6)
-        for y in (-TAIL_Y[2] - 1.2, TAIL_Y[2] + 1.2):
+        self.vwire(4, x0 + VSS_X, -TAIL_Y + 1.2, TAIL_Y - 1.2, 0.6)
+        for y in (-TAIL_Y + 1.2, TAIL_Y - 1.2):
             self.stack(x0 + VSS_X, y, 2, 4)
 
     def bias_reference(self, x0, ib_x):
@@ -486,7 +493,7 @@ class Drawing:
         for side in (1, -1):
             self.hwire(3, x0 - 4.0, x0 + 8.0, side * VCC_Y, 1.0)
             self.hwire(3, x0 - 4.0, x0 + 8.0, side * PDHB_Y, 0.6)
-        self.vwire(2, x0 + VSS_X, -TAIL_Y[2] - 1.2, VSS_Y, 0.6)
+        self.vwire(2, x0 + VSS_X, -TAIL_Y + 1.2, VSS_Y, 0.6)
         self.via(2, x0 + VSS_X, VSS_Y)
 
     # ------------------------------------------------------------------
@@ -521,9 +528,9 @@ class Drawing:
 
 
 CLAMP_TOP = CLAMP_Y + 0.5
-BIAS_Y = TAIL_Y[2] + 7.6
+BIAS_Y = TAIL_Y + 22.8
 PDH_Y = BIAS_Y + 7.0
-VSS_Y = TAIL_Y[2] + 6.8
+VSS_Y = TAIL_Y + 22.0
 
 
 def main(devices_path, out_path):

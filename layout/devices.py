@@ -23,7 +23,7 @@ DEVICES = [
     ("cmim_ce",     "cmim",   {"w": "1.2u",  "l": "1.2u"}),
     ("cmim_ct",     "cmim",   {"w": "3.5u",  "l": "3.5u"}),
     ("cmim_cf",     "cmim",   {"w": "1.65u", "l": "1.65u"}),
-    ("nmos_tail",   "nmosHV", {"w": "100u",  "l": "1u",    "ng": "20"}),
+    ("nmos_tail",   "nmosHV", {"w": "100u",  "l": "1u",    "ng": "5"}),
     ("nmos_ref",    "nmosHV", {"w": "10u",   "l": "1u",    "ng": "2"}),
     ("nmos_off",    "nmosHV", {"w": "1u",    "l": "0.45u", "ng": "1"}),
     ("pmos_clamp",  "pmosHV", {"w": "1u",    "l": "0.45u", "ng": "1"}),
