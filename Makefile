@@ -48,15 +48,20 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so the line's checks overlap the
+# equalizer's simulations; each log is printed once both have ended.
 signoff: all
-	@status=0; \
+	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
+	    signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    log=build/signoff_$$(basename $$config .toml).log; \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1; \
-	    code=$$?; \
-	    cat build/signoff_$$(basename $$config .toml).log; \
-	    [ $$code -eq 0 ] || status=$$code; \
-	    tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	    cat $$log; \
+	    tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	exit $$status
 

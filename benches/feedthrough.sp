@@ -20,6 +20,7 @@ Vbench bench 0 {vdd}
 Iiref  bench iref 100u
 Vpd    pd    0 0
 Vlow   low   0 0
+.csparam logic_level={vdig}
 
 Xbias iref pd pdh pdhb ib_buf ib_st1 ib_st2 ib_st3 ib_st4
 + ib_tap0 ib_tap1 ib_tap2 ib_tap3 ib_tap4
@@ -102,10 +103,8 @@ Xdac4 ctlp4 ctln4 low code4 code4 code4 code4 code4 ib_dac4 pdh pdhb vcc vdig 0 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let logic_v = v(vdig)
+let logic_v = logic_level
 set logic = "$&logic_v"
-destroy all
 
 * code 31 drives d4..d0 of the tap from one source
 foreach k 0 1 2 3 4

@@ -288,12 +288,16 @@ corner is named.
 
 5.6 Extraction slows every transient
    Magic extracts each finger of a multi-finger MOS as a device of its
-   own, so the drawn line carries 558 MOS where its schematic has about
-   50, and a trim sample took about 5 minutes where the schematic line
-   took 3.3. Joining parallel fingers into one device with m set (558 to
-   68 MOS) made the wake bench's operating point fail at slow, so the
-   extraction is simulated as Magic writes it, and CI pays for it (see the
-   README's table of bench minutes).
+   own. With the tail halves drawn as 20 fingers of 5 um, the drawn line
+   carried 558 MOS where its schematic has about 50, and a trim sample
+   took about 5 minutes where the schematic line took 3.3. Joining
+   parallel fingers of the extraction into one device with m set made
+   the wake bench's operating point fail at slow, so that was dropped.
+   Every tail half is now drawn as 5 fingers of 20 um with the same width
+   and length, and the extraction carries 168 MOS. The reference keeps
+   its 5 um fingers, so the tails copy it about 2 % low at 27 C and 4 %
+   low at -20 C. The line's step, loop and bandwidth figures still meet
+   their rows (README).
 
 
 6 Crossed corners
