@@ -8,6 +8,7 @@
 
 import csv
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches import deck
@@ -25,24 +26,48 @@ COMPRESSION_TONE = 1e9
 COMPRESSION_MVPPD = AMPLITUDES_MVPPD + (500, 600, 800)
 FULL_TAP = [0, 0, 0, 0, 31]
 
+# decks run side by side, one ngspice thread each
+WORKERS = 4
+
 
 def source_amplitude(vppd):
     # each side swings half the differential, and the termination halves it again
     return vppd / 2
 
 
-def run(folder, includes, name, codes, vppd, tones):
-    """One deck: the tones in turn at one amplitude; gains and pin swings."""
+def deck_text(includes, name, codes, vppd, tones):
+    """One deck: the tones in turn at one amplitude."""
     amplitude = source_amplitude(vppd)
     control = ".control\nset wr_singlescale\nset wr_vecnames\nsave v(out_p) v(out_n) v(in_p) v(in_n)\n"
     control += "option method=trap\n"
     for tone in tones:
         control += tone_lines("%s_%d" % (name, round(tone / 1e6)), tone, amplitude)
-    if includes is not None:
-        text = (deck.title("amplitude " + name) + includes + deck.SUPPLIES
-                + rated_driver(amplitude, tones[0]) + deck.core(codes) + control + ".endc\n.end\n")
-        ngspice.run(text, folder, name)
+    return (deck.title("amplitude " + name) + includes + deck.SUPPLIES
+            + rated_driver(amplitude, tones[0]) + deck.core(codes) + control + ".endc\n.end\n")
+
+
+def measured(folder, name, vppd, tones):
+    """Gain and pin swing of each tone of one deck."""
     return [tone_gain(folder / ("%s_%d.dat" % (name, round(tone / 1e6))), tone, vppd) for tone in tones]
+
+
+def run_all(folder, includes, cases):
+    """Every deck, WORKERS at a time; the error of each deck that failed, by name."""
+    ngspice.write_spiceinit(folder)
+
+    def one(case):
+        name, codes, vppd, tones = case
+        ngspice.run(deck_text(includes, name, codes, vppd, tones), folder, name)
+
+    errors = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {pool.submit(one, case): case[0] for case in cases}
+        for future in futures:
+            try:
+                future.result()
+            except (MeasureError, ngspice.SimulationError) as err:
+                errors[futures[future]] = err
+    return errors
 
 
 def main(folder, includes):
@@ -50,30 +75,39 @@ def main(folder, includes):
     codes = notch_codes()
     if len(codes) != TAPS:
         raise MeasureError("five notch codes expected")
-    rows = {}
+    notch_cases = [("notch_%dmv" % mvppd, codes, mvppd / 1e3, (REFERENCE, NOTCH_TARGET))
+                   for mvppd in AMPLITUDES_MVPPD]
+    tap_cases = [("tap4_%dmv" % mvppd, FULL_TAP, mvppd / 1e3, (COMPRESSION_TONE,))
+                 for mvppd in COMPRESSION_MVPPD]
+    errors = run_all(folder, includes, notch_cases + tap_cases) if includes is not None else {}
+
+    def gains_of(name, vppd, tones):
+        if name in errors:
+            raise errors[name]
+        return measured(folder, name, vppd, tones)
+
+    def note(key, mvppd, err):
+        missing = includes is None and "no data file" in str(err)
+        rows.setdefault(mvppd, {})[key] = "not run" if missing else "failed"
+        print("# %s at %d mVppd failed: %s" % (key, mvppd, str(err).splitlines()[0]))
 
     # notch at the 5 GHz codes
-    for mvppd in AMPLITUDES_MVPPD:
+    rows = {}
+    for (name, _, vppd, tones), mvppd in zip(notch_cases, AMPLITUDES_MVPPD):
         try:
-            (low, _), (high, pins) = run(folder, includes, "notch_%dmv" % mvppd, codes, mvppd / 1e3,
-                                         (REFERENCE, NOTCH_TARGET))
+            (low, _), (high, pins) = gains_of(name, vppd, tones)
             rows.setdefault(mvppd, {})["notch_5ghz_db"] = "%.2f" % (20 * math.log10(abs(low) / abs(high)))
         except (MeasureError, ngspice.SimulationError) as err:
-            missing = includes is None and "no data file" in str(err)
-            rows.setdefault(mvppd, {})["notch_5ghz_db"] = "not run" if missing else "failed"
-            print("# notch at %d mVppd failed: %s" % (mvppd, str(err).splitlines()[0]))
+            note("notch_5ghz_db", mvppd, err)
 
     # tap 4 alone at full weight
     gains = {}
-    for mvppd in COMPRESSION_MVPPD:
+    for (name, _, vppd, tones), mvppd in zip(tap_cases, COMPRESSION_MVPPD):
         try:
-            [(gain, _)] = run(folder, includes, "tap4_%dmv" % mvppd, FULL_TAP, mvppd / 1e3,
-                              (COMPRESSION_TONE,))
+            [(gain, _)] = gains_of(name, vppd, tones)
             gains[mvppd] = abs(gain)
         except (MeasureError, ngspice.SimulationError) as err:
-            missing = includes is None and "no data file" in str(err)
-            rows.setdefault(mvppd, {})["tap4_gain_db"] = "not run" if missing else "failed"
-            print("# tap 4 at %d mVppd failed: %s" % (mvppd, str(err).splitlines()[0]))
+            note("tap4_gain_db", mvppd, err)
     if COMPRESSION_MVPPD[0] not in gains:
         raise MeasureError("no small-signal gain for tap 4")
     small = gains[COMPRESSION_MVPPD[0]]
