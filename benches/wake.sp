@@ -46,9 +46,9 @@ vlo   lo 0 0
 .model to_analog dac_bridge out_low=0 out_high={vdig} t_rise=100p t_fall=100p
 .model logic     d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/equalizer_control.vvp"]
 
-* tap codes 31 -12 -31 -19 31 (sign first), as in tests/cases/notch_codes.txt
+* tap codes 29 -9 -30 -13 29 (sign first), as in tests/cases/notch_codes.txt
 ain [rst_n pd cmp_q
-+ lo hi hi hi hi hi  hi lo hi hi lo lo  hi hi hi hi hi hi  hi hi lo lo hi hi  lo hi hi hi hi hi]
++ lo hi hi hi lo hi  hi lo hi lo lo hi  hi hi hi hi hi lo  hi lo hi hi lo hi  lo hi hi hi lo hi]
 + [d_rst_n d_pd d_cmp
 + k0_5 k0_4 k0_3 k0_2 k0_1 k0_0 k1_5 k1_4 k1_3 k1_2 k1_1 k1_0 k2_5 k2_4 k2_3 k2_2 k2_1 k2_0
 + k3_5 k3_4 k3_3 k3_2 k3_1 k3_0 k4_5 k4_4 k4_3 k4_2 k4_1 k4_0] to_logic

@@ -143,6 +143,11 @@ corner is named.
    operating point at all, after 284 s, where the default reached it in
    6 s. Neither ``itl2`` nor ``noopiter`` is used. ``noopiter`` had also
    lost the direct attempt that the cold corner needs.
+   Dynamic gmin stepping lowers gmin by a factor of 10 a step by default.
+   With ``gminfactor=3`` each step converges more often, and the core's
+   operating point took 671 Newton iterations instead of 857 and the
+   tap block's code sweep 5283 instead of 6666 (typical, run by hand),
+   so every configuration sets it.
 
 4.5 Trim decisions each paid an operating point
    A decision run as its own transient spent 8 of its 13.5 s on the
