@@ -304,6 +304,40 @@ corner is named.
    low at -20 C. The line's step, loop and bandwidth figures still meet
    their rows (README).
 
+5.7 CI over its time target
+   CI took 3309 s (ce41dc0), 3190 s (c918181) and 3359 s (a09ef62) on 8
+   cores, against the 30 minutes that DR-20 asks. The benches' runs share
+   the 8 cores, and a run under that load took about 1.5 times as long as
+   alone (a trim sample 5 to 6 minutes against 3.8). The trim's 30 samples,
+   each 18 decisions at the logic's timing, were 40 % of the CPU time,
+   and the wake runs (13 to 15.5 minutes) start only after every trim
+   sample has, so they set the end. The attempts are listed below.
+
+   - Fewer extracted MOS (5.6). Alone, a trim sample fell from 300 to
+     229 s and a wake run from about 14 to 10 minutes, but the CI run of
+     a09ef62 spent 402 CPU minutes against 415 before.
+   - KLU (``.options klu``) factored four times faster, but the tap block
+     and the headroom transients lost their operating point on singular
+     matrices of the kit's compiled devices. Not used.
+   - Node sets from an earlier operating point converged in 13 Newton
+     iterations instead of 857, but ngspice spends about 0.6 s an iteration
+     on them in this core, and a set of 137 top nodes fell back to gmin
+     stepping. Not used.
+   - Codes ramped through the tap block's DC sweep, to keep Newton on
+     continuation, fell back to gmin stepping at every code all the same.
+     Not used.
+   - ``gminfactor=3`` (4.4) cut the operating points' Newton iterations by
+     about a fifth. Kept.
+   - A 1 ns step limit on the wake transient ran at typical and slow in
+     7 minutes, and stopped at fast at 0.945 us. The limit stays 0.5 ns.
+   - The feedthrough deck reads its logic level from a parameter and saves
+     one operating point of eleven; the two configurations run side by
+     side. Kept.
+
+   The target needs about half of today's CPU time, which the locked
+   samples and corners and the kit's device models leave no room for in
+   these benches. The README gives the last run's table.
+
 
 6 Crossed corners
 =================
@@ -312,9 +346,12 @@ The locked corners move process, supply, temperature and every device
 family together. signoff/crossed/corners.toml crosses them where the
 specification's ranges allow, and each block's shortest bench ran once at
 each crossing (``signoff run signoff/crossed/corners.toml`` on the circuits of
-commit 83268f7, unchanged since, then ``signoff sim`` of feedthrough, trim and wake for
-the runs that the first pass left out). The crossings are listed in the
-table below.
+commit 83268f7, then ``signoff sim`` of feedthrough, trim and wake for the
+runs that the first pass left out). After the tails were redrawn (5.6), the
+notch, bandwidth, stability, wake and power benches ran again at every
+crossing on commit 949e419 (``signoff sim signoff/crossed/corners.toml notch
+wake power bandwidth stability``). The crossings are listed in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +384,8 @@ table below.
      - hbt bcs, res and cap wcs
 
 The worst figure of each bench over the crossings is given in the table
-below. No row that was measured missed its limit.
+below, from 949e419 where it ran again and from 83268f7 otherwise. No row
+that was measured missed its limit.
 
 .. list-table::
    :header-rows: 1
@@ -359,73 +397,78 @@ below. No row that was measured missed its limit.
      - Where
    * - Notch, small signal
      - at least 18 dB
-     - 34.77 dB
-     - fast_devices_slow_passives
+     - 33.19 dB
+     - fast_hot_low (949e419)
    * - Notch, 200 mVppd at the pins
      - at least 18 dB
-     - 26.50 dB
-     - fast_devices_slow_passives
+     - 27.42 dB
+     - fast_hot_low (949e419)
    * - Last-tap bandwidth
      - at least 7 GHz
-     - 12.23 GHz
-     - slow_cold_high
+     - 11.81 GHz
+     - slow_cold_high (949e419)
    * - Feedthrough, 10 samples a crossing
      - at least 26 dB
      - 29.73 dB
-     - slow_devices_fast_passives, sample 7
+     - slow_devices_fast_passives, sample 7 (83268f7; the bench has no line)
    * - Trimmed offset, 3 samples a crossing
      - at most 5 mV
      - 1.97 mV
-     - fast_devices_slow_passives
+     - fast_devices_slow_passives (83268f7)
    * - Wake-up time
      - at most 2 us
      - 1.731 us
-     - three crossings
+     - every crossing (949e419)
    * - Offset at the end of the wake-up run
      - at most 5 mV
-     - 1.39 mV
-     - slow_cold_high
+     - 1.38 mV
+     - slow_cold_high (949e419)
    * - Power-down current
      - at most 10 uA
      - 6.93 uA
-     - fast_devices_slow_passives
+     - fast_devices_slow_passives (83268f7)
    * - Active power (held at typical only)
      - reported
-     - 268.4 mW
-     - fast_devices_slow_passives
+     - 267.8 mW
+     - fast_devices_slow_passives (949e419)
    * - Largest VCE
      - at most 1.5 V
      - 1.436 V
-     - slow_cold_high
+     - slow_cold_high (83268f7)
    * - Cascode VDS - VDSAT
      - at least 0.05 V
      - 0.494 V
-     - slow_devices_fast_passives
+     - slow_devices_fast_passives (83268f7)
    * - Shunt-loop phase margin
      - at least 45 deg
-     - 78.3 deg
-     - slow_cold_high
+     - 78.5 deg
+     - slow_cold_high (949e419)
    * - Common-mode loop peak
      - at most 0.5
-     - 0.374
-     - fast_devices_slow_passives
+     - 0.377
+     - fast_devices_slow_passives (949e419)
 
 Some runs gave no figure, because ngspice stopped with a timestep too
 small. They are listed below.
 
-- Wake-up at fast_devices_slow_passives: both settings of the wake bench
-  stopped at 0.124 us, in the settle phase.
+- Active power at fast_hot_low: the gate netlist's transient of the power
+  bench stops on the clock node (at 6.6 ns on 83268f7, again on 949e419).
+  At slow_cold_high, where the core's transient found no operating point
+  on 83268f7, it ran on 949e419 (253.2 mW).
+- Wake-up at fast_devices_slow_passives: on 83268f7 both settings of the
+  wake bench stopped at 0.124 us, in the settle phase. On 949e419, with
+  the 0.5 ns step limit, the raised charge floor stopped at 0.125 us and
+  ngspice's own floor ran through (1.731 us, 0.57 mV).
 - Wake-up at fast_hot_low with the first deck, at 0.947 us. The wake bench
   as a command then ran through (1.731 us, 0.49 mV).
-- Active power at slow_cold_high (no operating point for the core's
-  transient) and at fast_hot_low (the gate netlist's transient stopped at
-  6.6 ns on the clock node).
 - Trim sample 3 at slow_devices_fast_passives stopped with the raised
   charge floor and finished with ngspice's own (0.15 mV), but the bench
   echoed ngspice's message, so signoff voided the run. The bench now
   writes that message only to its log and shows the retry in
   trim_settings.
 
-Active power reached 268.4 mW with fast devices, slow passives, 3.465 V and
+Active power reached 267.8 mW with fast devices, slow passives, 3.465 V and
 85 C, above the 260 mW that the specification holds at the typical corner
-only. At typical it is 247 mW.
+only. At typical it is 247 mW. Trim, feedthrough, power-down and headroom
+were not run again on the redrawn tails; feedthrough has no line in its
+bench.

@@ -231,5 +231,10 @@ bench or test shows it.
      - The wake transient runs its clock in the event domain with the
        kit's default truncation tolerance; the notch bench sweeps its DC
        codes in one deck and its rated tones over two periods; the trim
-       bench runs each sample in one deck.
+       bench runs each sample in one deck. The line's tails are drawn
+       with 20 um fingers, so its extraction carries 168 MOS instead of
+       558, every operating point lowers gmin by 3 a step, and the two
+       configurations run side by side. CI still takes about 55 minutes,
+       and the notch, trim retry and wake runs exceed half their limit
+       (design notes 5.7); this fix is not complete.
      - CI wall time and the table of bench CPU minutes in the README
