@@ -232,7 +232,8 @@ corner is named.
    below. Only gear with the raised floor and a 0.5 ns step limit ran
    through at every corner (1.731 us at each; 0.90 and 0.96 mV at typical
    and slow), so the deck now limits its step to 0.5 ns and the bench
-   tries the raised floor first. That setting has not yet run in CI.
+   tries the raised floor first. In the CI runs of a09ef62 and 62e35a4
+   it ran through at every corner with the raised floor.
 
    .. list-table::
       :header-rows: 1
@@ -305,13 +306,14 @@ corner is named.
    their rows (README).
 
 5.7 CI over its time target
-   CI took 3309 s (ce41dc0), 3190 s (c918181) and 3359 s (a09ef62) on 8
-   cores, against the 30 minutes that DR-20 asks. The benches' runs share
-   the 8 cores, and a run under that load took about 1.5 times as long as
-   alone (a trim sample 5 to 6 minutes against 3.8). The trim's 30 samples,
-   each 18 decisions at the logic's timing, were 40 % of the CPU time,
-   and the wake runs (13 to 15.5 minutes) start only after every trim
-   sample has, so they set the end. The attempts are listed below.
+   CI took 3309 s (ce41dc0), 3190 s (c918181), 3359 s (a09ef62) and
+   2856 s (62e35a4, with gminfactor) on 8 cores, against the 30 minutes
+   that DR-20 asks. The benches' runs share the 8 cores, and a run under
+   that load took about 1.5 times as long as alone (a trim sample 5 to 6
+   minutes against 3.8). The trim's 30 samples, each 18 decisions at the
+   logic's timing, were 40 % of the CPU time, and the wake runs (10.6 to
+   15.5 minutes) start only after every trim sample has, so they set the
+   end. The attempts are listed below.
 
    - Fewer extracted MOS (5.6). Alone, a trim sample fell from 300 to
      229 s and a wake run from about 14 to 10 minutes, but the CI run of

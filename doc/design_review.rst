@@ -234,7 +234,7 @@ bench or test shows it.
        bench runs each sample in one deck. The line's tails are drawn
        with 20 um fingers, so its extraction carries 168 MOS instead of
        558, every operating point lowers gmin by 3 a step, and the two
-       configurations run side by side. CI still takes about 55 minutes,
-       and the notch, trim retry and wake runs exceed half their limit
-       (design notes 5.7); this fix is not complete.
+       configurations run side by side. CI took 2856 s (62e35a4), over
+       the 30 minutes asked, and the wake runs (10.6 minutes) exceed half
+       their limit (design notes 5.7); this fix is not complete.
      - CI wall time and the table of bench CPU minutes in the README
