@@ -81,6 +81,8 @@ def main(folder, includes):
                  for mvppd in COMPRESSION_MVPPD]
     errors = run_all(folder, includes, notch_cases + tap_cases) if includes is not None else {}
 
+    rows = {}
+
     def gains_of(name, vppd, tones):
         if name in errors:
             raise errors[name]
@@ -92,10 +94,9 @@ def main(folder, includes):
         print("# %s at %d mVppd failed: %s" % (key, mvppd, str(err).splitlines()[0]))
 
     # notch at the 5 GHz codes
-    rows = {}
     for (name, _, vppd, tones), mvppd in zip(notch_cases, AMPLITUDES_MVPPD):
         try:
-            (low, _), (high, pins) = gains_of(name, vppd, tones)
+            (low, _), (high, _) = gains_of(name, vppd, tones)
             rows.setdefault(mvppd, {})["notch_5ghz_db"] = "%.2f" % (20 * math.log10(abs(low) / abs(high)))
         except (MeasureError, ngspice.SimulationError) as err:
             note("notch_5ghz_db", mvppd, err)
