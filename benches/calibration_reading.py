@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------
+# calibration_reading.py  Weight reading, as the control logic runs it
+# ----------------------------------------------------------------------
+
+from benches.trim_search import BITS, FULL_CODE, search
+
+TAPS = 5
+
+# state select: code 0, then one magnitude bit alone of each sign
+STATES = (0, 1, 2, 4, 8, 16, -1, -2, -4, -8, -16)
+
+PAIRS = 16
+FRACTION_BITS = 4
+TEST_CODE = 31
+
+# logic timing, in clock cycles
+STATE_SETTLE_CYCLES = 8
+DECISION_CYCLES = 3
+CLOCK_PERIOD = 20e-9
+
+
+def state_code(state):
+    if not 0 <= state < len(STATES):
+        raise ValueError("state %r outside 0..%d" % (state, len(STATES) - 1))
+    return STATES[state]
+
+
+def phases(state, test_code=TEST_CODE):
+    """(tap code, test code) of the measure phase, then of the reference phase.
+
+    A one-bit state is read against code 0 of the same tap, and code 0
+    against the test DAC held at zero.
+    """
+    code = state_code(state)
+    if code == 0:
+        return ((0, test_code), (0, 0))
+    return ((code, test_code), (0, test_code))
+
+
+def reading(decide, tap, state, pairs=PAIRS, test_code=TEST_CODE):
+    """One reading of a tap at a state, in 1/pairs of a trim step.
+
+    decide(tap_codes, test_code, trim_code) is the comparator's answer with
+    its inputs unswapped: 1 when the output lies above zero. Each pair is a
+    search with the test DAC at plus its code and one at minus its code,
+    and the reference phase's pairs are taken off the measure phase's.
+    """
+    if not 0 <= tap < TAPS:
+        raise ValueError("tap %r outside 0..%d" % (tap, TAPS - 1))
+    if not 0 < test_code <= FULL_CODE:
+        raise ValueError("test code %r outside 1..%d" % (test_code, FULL_CODE))
+    total = 0
+    for sign, (tap_code, test) in zip((1, -1), phases(state, test_code)):
+        codes = [0] * TAPS
+        codes[tap] = tap_code
+        for _ in range(pairs):
+            plus, _ = search(lambda trim, swap: decide(codes, test, trim), 0)
+            minus, _ = search(lambda trim, swap: decide(codes, -test, trim), 0)
+            total += sign * (plus - minus)
+    return total
+
+
+def reading_cycles(pairs=PAIRS):
+    """Clock cycles of one reading: two phases, each a settle and its pairs."""
+    search_cycles = (BITS + 1) * DECISION_CYCLES
+    return 2 * (STATE_SETTLE_CYCLES + 2 * pairs * search_cycles)
