@@ -11,7 +11,8 @@ import numpy as np
 from benches import deck
 from benches import ngspice
 from benches.measure import MeasureError
-from model.fit import FULL_CODE, TAPS, build_model, stored_fit
+from model.fit import (DC_STATES, FULL_CODE, TAPS, Currents, alone_gains, build_model, fit_loading,
+                       gain_spread, stored_fit)
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "circuits" / "equalizer_core.sp"
@@ -20,14 +21,13 @@ LOAD = ROOT / "benches" / "limamp_load.sp"
 SWEEP = "ac dec 40 100e6 40e9"
 LINE_SOURCE_OHMS = 100
 DC_STEP = 0.01
-MEASURED_TAP = 2
 
-# A spline through these codes holds every other code within 2e-4 of full
-# weight, as checked against whole sweeps of all 32 codes.
-DC_CODES = (0, 8, 15, 20, 24, 27, 29, 30, 31)
-MIRROR_TOLERANCE = 1e-3
-AC_CODES = (0, 8, 16, 24, FULL_CODE)
-CODE_TABLE = DC_CODES + (-FULL_CODE,) + tuple(c for c in AC_CODES if c not in DC_CODES)
+# AC codes of each tap: code 0 for the feedthrough, one partial code for K
+# and full code for the gain
+AC_CODES = (0, 16, FULL_CODE)
+
+# one operating point with unequal codes, for the taps' loading of each other
+MIXED_CODES = (FULL_CODE, 16, -FULL_CODE, -16, 8)
 
 # Every operating point of the core and of the tap block has come from gmin
 # stepping, at every corner and temperature of the notch bench. The direct
@@ -108,40 +108,29 @@ def line_response(folder, includes):
 
 
 # ----------------------------------------------------------------------
-# Tap alone
+# Taps alone
 # ----------------------------------------------------------------------
 
-def swept_code(prefix):
-    """Six bit levels decoded from one swept index into CODE_TABLE.
+def tap_block(levels):
+    """Five taps with DACs, summer, trim DAC and comparator, each tap fed on its own.
 
-    The magnitude is rounded first, because a swept source's steps carry
-    rounding error.
+    Every tap sees its tap point's level through the line's impedance. A
+    swept index holds every input at its level (0), then steps one tap's
+    input at a time by half of DC_STEP (1 to 5), and each tap has its own
+    AC source, off until a run turns it on.
     """
-    table = ", ".join("%d, %d" % (i, code) for i, code in enumerate(CODE_TABLE))
-    magnitude = "floor(abs(v(code))+0.5)"
-    lines = ["vindex index 0 dc 0",
-             "bcode code 0 v = pwl(v(index), %s)" % table,
-             "b%s_5 %s_5 0 v = v(code) < -0.5 ? {vdig} : 0" % (prefix, prefix)]
-    for bit in range(4, -1, -1):
-        lines.append("b{p}_{b} {p}_{b} 0 v = {{vdig}} * (floor({m}/{lo}) - 2*floor({m}/{hi}))".format(
-            p=prefix, b=bit, m=magnitude, lo=2 ** bit, hi=2 ** (bit + 1)))
-    return "\n".join(lines) + "\n"
-
-
-def tap_block(driven, levels):
-    """Five taps with DACs, summer, trim DAC and comparator; one tap driven."""
     text = "\n* taps driven from the line's impedance at the tap-point levels\n"
+    text += "vwhich which 0 dc 0\n"
     for k in range(TAPS):
-        ac = " ac 0.5" if k == driven else ""
-        acn = " ac 0.5 180" if k == driven else ""
-        text += ("vmid{k}_p mid{k}_p 0 dc {p}{ac}\nvmid{k}_n mid{k}_n 0 dc {n}{acn}\n"
-                 "vstep{k} src{k}_p mid{k}_p dc 0\n"
-                 "rsrc{k}_p src{k}_p t{k}_p {r}\nrsrc{k}_n mid{k}_n t{k}_n {r}\n").format(
+        text += ("vmid{k}_p mid{k}_p 0 dc {p}\nvmid{k}_n mid{k}_n 0 dc {n}\n"
+                 "bstep{k} step{k}_p mid{k}_p v = (v(which) > {lo} && v(which) < {hi}) ? {h} : 0\n"
+                 "vac{k}_p src{k}_p step{k}_p dc 0 ac 0\nvac{k}_n src{k}_n mid{k}_n dc 0 ac 0 180\n"
+                 "rsrc{k}_p src{k}_p t{k}_p {r}\nrsrc{k}_n src{k}_n t{k}_n {r}\n").format(
                      k=k, p=levels["dc_tap%d_p" % k], n=levels["dc_tap%d_n" % k],
-                     ac=ac, acn=acn, r=LINE_SOURCE_OHMS)
-    text += "\n* codes: the driven tap's from one swept source\n"
+                     lo=k + 0.5, hi=k + 1.5, h=DC_STEP / 2, r=LINE_SOURCE_OHMS)
+    text += "\n* codes\n"
     for k in range(TAPS):
-        text += swept_code("c%d" % k) if k == driven else deck.code_sources("c%d" % k, 0)
+        text += deck.code_sources("c%d" % k, 0)
     text += deck.code_sources("t", 0)
     text += """
 vpd   pd     0 dc 0
@@ -172,92 +161,119 @@ xload out_p out_n vload 0 limamp_load
     return text
 
 
-def tap_response(folder, includes, driven, levels):
-    """DC weight of every code and AC response at a few codes, tap alone.
+def set_codes(codes, vdig):
+    return "".join(deck.alter_code("c%d" % k, code, vdig) for k, code in enumerate(codes))
 
-    One DC sweep walks the codes of DC_CODES and -31 with the input stepped
-    by DC_STEP at each. The tap is symmetric at a corner without mismatch,
-    so the negative codes mirror the positive ones, which the -31 point
-    checks.
+
+def dc_label(code):
+    return "%s%d" % ("m" if code < 0 else "p", abs(code))
+
+
+def tap_responses(folder, includes, levels):
+    """Every tap's DC gain at DC_STATES with the others at code 0, and its AC response at AC_CODES.
+
+    Each DC state sets all five taps to one code and steps their inputs in
+    turn, so one operating point serves five taps. One more operating point
+    at MIXED_CODES measures how the taps load each other, and the gains are
+    referred back to the other taps at code 0 (model.fit). Each AC run
+    drives one tap with the others at code 0, and costs an operating point
+    of its own. Returns one (gains, frequencies, responses) a tap, and the
+    loading.
     """
+    vdig = logic_level()
     control = ".control\nset wr_singlescale\nset wr_vecnames\n"
-    control += "dc vstep{k} -{s} {s} {d} vindex 0 {last} 1\n".format(
-        k=driven, s=DC_STEP / 2, d=DC_STEP, last=len(DC_CODES))
-    control += ("let code_value = v(code)\nlet out_diff = v(out_p)-v(out_n)\n"
-                "let in_diff = v(t{k}_p)-v(t{k}_n)\n"
-                "wrdata tap{k}_dc.dat code_value out_diff in_diff\n").format(k=driven)
-    labels = []
+    columns = ["in%d" % k for k in range(TAPS)]
+    for label, codes in [(dc_label(c), [c] * TAPS) for c in DC_STATES] + [("mixed", MIXED_CODES)]:
+        control += set_codes(codes, vdig)
+        control += "dc vwhich 0 %d 1\n" % TAPS
+        control += "let out_diff = v(out_p)-v(out_n)\n"
+        control += "".join("let in%d = v(t%d_p)-v(t%d_n)\n" % (k, k, k) for k in range(TAPS))
+        control += "wrdata taps_dc_%s.dat out_diff %s\n" % (label, " ".join(columns))
     for code in AC_CODES:
-        label = "ac_p%d" % code
-        control += "alter vindex dc=%d\n" % CODE_TABLE.index(code)
-        write, _ = wrdata("tap%d_%s.dat" % (driven, label),
-                          [("h", "(v(out_p)-v(out_n))/(v(t%d_p)-v(t%d_n))" % (driven, driven))])
-        control += SWEEP + "\n" + write
-        labels.append((code, label))
-    text = (deck.title("tap %d alone" % driven) + includes + deck.SUPPLIES
-            + tap_block(driven, levels) + NO_DIRECT_ATTEMPT + control + ".endc\n.end\n")
-    ngspice.run(text, folder, "tap%d" % driven)
-    table = ngspice.read_table(folder / ("tap%d_dc.dat" % driven),
-                               ["v-sweep", "code_value", "out_diff", "in_diff"])
-    codes, gains = dc_gains(table)
-    responses = {}
-    for code, label in labels:
-        freq, data = read_complex(folder / ("tap%d_%s.dat" % (driven, label)), ["h"])
-        responses[code] = data["h"]
-    return codes, gains, freq, responses
+        for k in range(TAPS):
+            codes = [0] * TAPS
+            codes[k] = code
+            control += set_codes(codes, vdig)
+            control += "alter @vac%d_p[acmag] = 0.5\nalter @vac%d_n[acmag] = 0.5\n" % (k, k)
+            write, _ = wrdata("tap%d_ac_%s.dat" % (k, dc_label(code)),
+                              [("h", "(v(out_p)-v(out_n))/(v(t%d_p)-v(t%d_n))" % (k, k))])
+            control += SWEEP + "\n" + write
+            control += "alter @vac%d_p[acmag] = 0\nalter @vac%d_n[acmag] = 0\n" % (k, k)
+    text = (deck.title("taps alone") + includes + deck.SUPPLIES + tap_block(levels)
+            + NO_DIRECT_ATTEMPT + control + ".endc\n.end\n")
+    ngspice.run(text, folder, "taps")
+
+    def gains_of(label):
+        table = ngspice.read_table(folder / ("taps_dc_%s.dat" % label),
+                                   ["v-sweep", "out_diff"] + columns)
+        return stepped_gains(table)
+
+    same = [{} for _ in range(TAPS)]
+    for code in DC_STATES:
+        for k, gain in enumerate(gains_of(dc_label(code))):
+            same[k][code] = gain
+    currents = [Currents.nominal()] * TAPS
+    loading = fit_loading(same, gains_of("mixed"), MIXED_CODES, currents)
+    alone = alone_gains(same, loading, currents)
+    out = []
+    for k in range(TAPS):
+        responses = {}
+        for code in AC_CODES:
+            freq, data = read_complex(folder / ("tap%d_ac_%s.dat" % (k, dc_label(code))), ["h"])
+            responses[code] = data["h"]
+        out.append((alone[k], freq, responses))
+    return out, loading
 
 
-def dc_gains(table):
-    """Gain at every code from a sweep of two input steps at each grid code.
+def stepped_gains(table):
+    """Each tap's gain from a sweep that steps the taps' inputs one after another.
 
-    The codes between grid points come from a spline through the grid,
-    made odd about code 0 so that it is exact there.
+    The transfer is odd about zero differential input on a nominal circuit,
+    so a one-sided step of half of DC_STEP has the error of a centred step
+    of DC_STEP.
     """
-    from scipy.interpolate import CubicSpline
-
-    swept = DC_CODES + (-FULL_CODE,)
-    code = np.round(table["code_value"]).astype(int)
-    expected = np.repeat(swept, 2)
-    if code.size != expected.size or np.any(code != expected):
-        raise MeasureError("DC sweep does not hold two points for every grid code")
-    out = table["out_diff"].reshape(-1, 2)
-    into = table["in_diff"].reshape(-1, 2)
-    step = into[:, 1] - into[:, 0]
-    if np.any(np.abs(step) < 1e-4):
-        raise MeasureError("input step did not reach the tap")
-    measured = dict(zip(swept, (out[:, 1] - out[:, 0]) / step))
-    zero, full = measured[0], measured[FULL_CODE] - measured[0]
-    if full == 0:
-        raise MeasureError("full code gives no gain")
-    if abs(measured[-FULL_CODE] - zero + full) > MIRROR_TOLERANCE * abs(full):
-        raise MeasureError("code -31 does not mirror +31: the tap is not symmetric")
-
-    grid = np.array(DC_CODES)
-    weights = np.array([measured[c] - zero for c in DC_CODES])
-    spline = CubicSpline(np.r_[-grid[:0:-1], grid], np.r_[-weights[:0:-1], weights])
-    positive = [zero + float(spline(c)) for c in range(FULL_CODE + 1)]
-    for c in DC_CODES:
-        positive[c] = measured[c]
-    mirrored = [2 * zero - g for g in positive[:0:-1]]
-    return list(range(-FULL_CODE, FULL_CODE + 1)), mirrored + positive
+    which = np.round(table["v-sweep"]).astype(int)
+    if which.size != TAPS + 1 or np.any(which != np.arange(TAPS + 1)):
+        raise MeasureError("DC sweep does not hold a rest point and one step for every tap")
+    gains = []
+    for k in range(TAPS):
+        into = table["in%d" % k][[0, k + 1]]
+        out = table["out_diff"][[0, k + 1]]
+        step = into[1] - into[0]
+        if abs(step) < 1e-4:
+            raise MeasureError("input step did not reach tap %d" % k)
+        gains.append(float((out[1] - out[0]) / step))
+    return gains
 
 
 # ----------------------------------------------------------------------
 # Fit at the bench's corner
 # ----------------------------------------------------------------------
 
+def nominal_circuit():
+    """True unless the corner header draws a mismatch sample."""
+    header, _ = ngspice.header_and_netlist()
+    return "_mismatch" not in header.read_text()
+
+
 def fitted_model(folder, includes):
     """Line and tap-alone runs at the corner, and the model fitted from them.
 
-    Returns the model, its fit error in dB and the line run's (frequency,
-    tap points, pins, tap-point levels). The model is also stored under
-    build/ for the corner and temperature, where the code command finds it.
+    Prints the DC residue of the current-domain fits and the spread of the
+    taps' full-scale DC gains. Returns the model, its fit error in dB and
+    the line run's (frequency, tap points, pins, tap-point levels). The
+    model is also stored under build/ for the corner and temperature, where
+    the code command finds it.
     """
     line = line_response(folder, includes)
     line_freq, points, _, levels = line
-    # the five taps are one circuit at a corner without mismatch
-    tap_data = [tap_response(folder, includes, MEASURED_TAP, levels)] * TAPS
-    model, fit_error = build_model(line_freq, points, tap_data)
+    tap_data, loading = tap_responses(folder, includes, levels)
+    model, fit_error, residue = build_model(line_freq, points, tap_data, mirror=nominal_circuit())
+    print("tap_loading = %.3e" % loading)
+    for k in range(TAPS):
+        print("dc_gain_tap%d = %.5f" % (k, model.dc_gain[k]))
+    print("weight_residue = %.2e" % residue)
+    print("tap_gain_spread_pct = %.3f" % (100 * gain_spread(model)))
     model.save(folder / "model.json")
     corner, temp = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
     if corner and temp:

@@ -56,7 +56,14 @@ def corner_table(name, model):
         dc, zeros, poles = describe(response)
         out += ["   * - " + label, "     - " + dc, "     - " + zeros, "     - " + poles]
     weights = ", ".join("w(%d) = %.4f" % (code, model.weight(0, code)) for code in WEIGHT_CODES)
-    out += ["", "The weight at DC is %s, and K at DC is %.3f." % (weights, model.compression_dc[0]), ""]
+    out += ["", "The responses above are tap 0's. Its weight at DC is %s." % weights, "",
+            "Each tap's DC law at the %s corner is listed in the table below." % name, "",
+            ".. list-table::", "   :header-rows: 1", "   :widths: 10 18 18 18 18 18", "",
+            "   * - Tap", "     - Full-scale gain", "     - K at DC", "     - a3", "     - a5", "     - a7"]
+    for tap in range(len(model.dc_gain)):
+        out += ["   * - %d" % tap, "     - %.5f" % model.dc_gain[tap], "     - %.4f" % model.compression_dc[tap]]
+        out += ["     - %.4f" % term for term in model.shape[tap]]
+    out.append("")
     return out
 
 

@@ -59,8 +59,10 @@ endmodule
 // ----------------------------------------------------------------------
 //
 // Tap current into the summer: w(code) G(s) C(code, s) + F(s), over rsum.
-// C carries the weight compression x / (1 + K (1 - x^2)) against the full
-// code, with K(s) = NK(s) / DK(s):
+// The code sets x, the share of the DAC current that it steers, as the
+// code-0 fraction plus one step for each set bit of its sign. w is the DC
+// law x / (1 + kdc (1 - x^2)) with the tap's odd terms, and C carries the
+// compression against x = 31/32 at every frequency, K(s) = NK(s) / DK(s):
 // C = (1 + kdc u) / (1 + kdc u31) * (DK + u31 NK) / (DK + u NK), u = 1 - x^2.
 
 module equalizer_tap(in_p, in_n, out_p, out_n);
@@ -105,117 +107,51 @@ module equalizer_tap(in_p, in_n, out_p, out_n);
 
     parameter real rsum = 50.0 from (0:inf);
 
-    // weights of the positive and the negative codes
-    parameter real wp1  = 0.0;
-    parameter real wp2  = 0.0;
-    parameter real wp3  = 0.0;
-    parameter real wp4  = 0.0;
-    parameter real wp5  = 0.0;
-    parameter real wp6  = 0.0;
-    parameter real wp7  = 0.0;
-    parameter real wp8  = 0.0;
-    parameter real wp9  = 0.0;
-    parameter real wp10 = 0.0;
-    parameter real wp11 = 0.0;
-    parameter real wp12 = 0.0;
-    parameter real wp13 = 0.0;
-    parameter real wp14 = 0.0;
-    parameter real wp15 = 0.0;
-    parameter real wp16 = 0.0;
-    parameter real wp17 = 0.0;
-    parameter real wp18 = 0.0;
-    parameter real wp19 = 0.0;
-    parameter real wp20 = 0.0;
-    parameter real wp21 = 0.0;
-    parameter real wp22 = 0.0;
-    parameter real wp23 = 0.0;
-    parameter real wp24 = 0.0;
-    parameter real wp25 = 0.0;
-    parameter real wp26 = 0.0;
-    parameter real wp27 = 0.0;
-    parameter real wp28 = 0.0;
-    parameter real wp29 = 0.0;
-    parameter real wp30 = 0.0;
-    parameter real wp31 = 1.0;
-    parameter real wn1  = 0.0;
-    parameter real wn2  = 0.0;
-    parameter real wn3  = 0.0;
-    parameter real wn4  = 0.0;
-    parameter real wn5  = 0.0;
-    parameter real wn6  = 0.0;
-    parameter real wn7  = 0.0;
-    parameter real wn8  = 0.0;
-    parameter real wn9  = 0.0;
-    parameter real wn10 = 0.0;
-    parameter real wn11 = 0.0;
-    parameter real wn12 = 0.0;
-    parameter real wn13 = 0.0;
-    parameter real wn14 = 0.0;
-    parameter real wn15 = 0.0;
-    parameter real wn16 = 0.0;
-    parameter real wn17 = 0.0;
-    parameter real wn18 = 0.0;
-    parameter real wn19 = 0.0;
-    parameter real wn20 = 0.0;
-    parameter real wn21 = 0.0;
-    parameter real wn22 = 0.0;
-    parameter real wn23 = 0.0;
-    parameter real wn24 = 0.0;
-    parameter real wn25 = 0.0;
-    parameter real wn26 = 0.0;
-    parameter real wn27 = 0.0;
-    parameter real wn28 = 0.0;
-    parameter real wn29 = 0.0;
-    parameter real wn30 = 0.0;
-    parameter real wn31 = -1.0;
+    // DAC: code-0 fraction and the step of each bit, for each sign
+    parameter real xz  = 0.0;
+    parameter real xp0 = 0.03125;
+    parameter real xp1 = 0.0625;
+    parameter real xp2 = 0.125;
+    parameter real xp3 = 0.25;
+    parameter real xp4 = 0.5;
+    parameter real xn0 = -0.03125;
+    parameter real xn1 = -0.0625;
+    parameter real xn2 = -0.125;
+    parameter real xn3 = -0.25;
+    parameter real xn4 = -0.5;
 
-    real positive, negative, weight, x, u, u31, scale, cn0, cn1, cn2, cd1, cd2;
+    // odd terms of the DC law beyond x / (1 + K (1 - x^2))
+    parameter real s3 = 0.0;
+    parameter real s5 = 0.0;
+    parameter real s7 = 0.0;
+
+    real weight, x, x31, u, u31, scale, cn0, cn1, cn2, cd1, cd2;
     real wg, wf, wk, yg, yc, yf;
-    integer magnitude, gorder, corder, forder;
+    integer magnitude, b0, b1, b2, b3, b4, gorder, corder, forder;
 
     analog begin
-        // weight of the code
+        // fraction of the DAC current that the code steers
         magnitude = code < 0 ? -code : code;
-        case (magnitude)
-            1:  begin positive = wp1;  negative = wn1;  end
-            2:  begin positive = wp2;  negative = wn2;  end
-            3:  begin positive = wp3;  negative = wn3;  end
-            4:  begin positive = wp4;  negative = wn4;  end
-            5:  begin positive = wp5;  negative = wn5;  end
-            6:  begin positive = wp6;  negative = wn6;  end
-            7:  begin positive = wp7;  negative = wn7;  end
-            8:  begin positive = wp8;  negative = wn8;  end
-            9:  begin positive = wp9;  negative = wn9;  end
-            10: begin positive = wp10; negative = wn10; end
-            11: begin positive = wp11; negative = wn11; end
-            12: begin positive = wp12; negative = wn12; end
-            13: begin positive = wp13; negative = wn13; end
-            14: begin positive = wp14; negative = wn14; end
-            15: begin positive = wp15; negative = wn15; end
-            16: begin positive = wp16; negative = wn16; end
-            17: begin positive = wp17; negative = wn17; end
-            18: begin positive = wp18; negative = wn18; end
-            19: begin positive = wp19; negative = wn19; end
-            20: begin positive = wp20; negative = wn20; end
-            21: begin positive = wp21; negative = wn21; end
-            22: begin positive = wp22; negative = wn22; end
-            23: begin positive = wp23; negative = wn23; end
-            24: begin positive = wp24; negative = wn24; end
-            25: begin positive = wp25; negative = wn25; end
-            26: begin positive = wp26; negative = wn26; end
-            27: begin positive = wp27; negative = wn27; end
-            28: begin positive = wp28; negative = wn28; end
-            29: begin positive = wp29; negative = wn29; end
-            30: begin positive = wp30; negative = wn30; end
-            31: begin positive = wp31; negative = wn31; end
-            default: begin positive = 0.0; negative = 0.0; end
-        endcase
-        weight = code > 0 ? positive : code < 0 ? negative : 0.0;
+        b0 = magnitude % 2;
+        b1 = (magnitude / 2) % 2;
+        b2 = (magnitude / 4) % 2;
+        b3 = (magnitude / 8) % 2;
+        b4 = (magnitude / 16) % 2;
+        if (code > 0)
+            x = xz + b0 * xp0 + b1 * xp1 + b2 * xp2 + b3 * xp3 + b4 * xp4;
+        else if (code < 0)
+            x = xz + b0 * xn0 + b1 * xn1 + b2 * xn2 + b3 * xn3 + b4 * xn4;
+        else
+            x = xz;
 
-        // compression of this code against the full code
-        x = code / 32.0;
+        // DC weight through the law, normalised at x = 31/32
+        x31 = 31.0 / 32.0;
         u = 1 - x * x;
-        u31 = 1 - (31.0 / 32.0) * (31.0 / 32.0);
+        u31 = 1 - x31 * x31;
+        weight = (x / (1 + kdc * u) + s3 * pow(x, 3) + s5 * pow(x, 5) + s7 * pow(x, 7))
+                 / (x31 / (1 + kdc * u31) + s3 * pow(x31, 3) + s5 * pow(x31, 5) + s7 * pow(x31, 7));
+
+        // shape of the code's response against its DC weight
         scale = 1 + u * kn0;
         cn0 = (1 + u31 * kn0) / scale;
         cn1 = (kd1 + u31 * kn1) / scale;

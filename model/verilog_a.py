@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.measure import MeasureError
-from model.fit import FULL_CODE, TAPS, Constant, Rational
+from model.fit import BITS, FULL_CODE, TAPS, Constant, Rational
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "equalizer.va"
@@ -28,6 +28,7 @@ TERMINATION_OHMS = 50.0
 SUM_OHMS = 50.0
 
 IMAGINARY_TOLERANCE = 1e-9
+SHAPE_NAMES = ("s3", "s5", "s7")
 
 
 # ----------------------------------------------------------------------
@@ -88,10 +89,10 @@ def stage_parameters(model, stage):
     return values
 
 
-def check_compression(tap, numerator, denominator):
+def check_compression(tap, numerator, denominator, currents):
     """Poles of DK + u NK, the correction's denominator, stable at every code."""
-    for code in range(FULL_CODE + 1):
-        u = 1 - (code / 32.0) ** 2
+    for code in range(-FULL_CODE, FULL_CODE + 1):
+        u = 1 - currents.fraction(code) ** 2
         poly = np.r_[1.0, denominator] + u * np.asarray(numerator)
         poly = np.trim_zeros(poly, "b")
         if poly.size > 1 and np.any(np.roots(poly[::-1]).real >= 0):
@@ -99,22 +100,27 @@ def check_compression(tap, numerator, denominator):
 
 
 def tap_parameters(model, tap):
-    """Parameters of one tap: full-code response, feedthrough, compression and weights."""
+    """Parameters of one tap: full-code response, feedthrough, compression, DAC and law."""
     values = filter_parameters("g", model.gain[tap], STAGE_ORDER)
     values.update(filter_parameters("f", model.feedthrough[tap], STAGE_ORDER))
     numerator, denominator, scale = coefficients(model.compression[tap], COMPRESSION_ORDER)
-    check_compression(tap, numerator, denominator)
+    check_compression(tap, numerator, denominator, model.currents[tap])
     values.update({"kn%d" % k: v for k, v in enumerate(numerator)})
     values.update({"kd%d" % (k + 1): v for k, v in enumerate(denominator)})
     values["kscale"] = scale
     values["kdc"] = float(model.compression_dc[tap])
     values["rsum"] = SUM_OHMS
-    table = model.weights[tap]
-    for code in range(1, FULL_CODE + 1):
-        for name, signed in (("wp", code), ("wn", -code)):
-            if signed not in table or not math.isfinite(table[signed]):
-                raise MeasureError("tap %d has no weight for code %d" % (tap, signed))
-            values["%s%d" % (name, code)] = float(table[signed])
+    currents = model.currents[tap]
+    values["xz"] = currents.zero
+    for bit in range(BITS):
+        values["xp%d" % bit] = currents.positive[bit]
+        values["xn%d" % bit] = currents.negative[bit]
+    if len(model.shape[tap]) != len(SHAPE_NAMES):
+        raise MeasureError("tap %d has %d shape terms, not %d" % (tap, len(model.shape[tap]), len(SHAPE_NAMES)))
+    values.update(zip(SHAPE_NAMES, model.shape[tap]))
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError("tap %d: %s is not a number" % (tap, name))
     return values
 
 

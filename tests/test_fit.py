@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------------
-# test_fit.py           Fits and code search on a known filter
+# test_fit.py           Fits, the current-domain law and the code search
 # ----------------------------------------------------------------------
 
 import numpy as np
 import pytest
 
-from model.fit import (Constant, EqualizerModel, Rational, code_bits, compression_at_dc,
-                       compression_response, fit_rational, weight_table)
+from model.fit import (DC_STATES, FULL_FRACTION, Constant, Currents, EqualizerModel, Rational, alone_gains,
+                       code_bits, compression_response, dc_law, dc_weight, fit_law, fit_loading, gain_spread,
+                       fit_rational, law, load_factor)
 from benches.measure import MeasureError, notch_depth_db
 from model.search import find_codes
 
@@ -46,24 +47,14 @@ def test_code_bits_are_sign_then_magnitude():
         code_bits(32)
 
 
-def test_weight_table_removes_feedthrough_and_keeps_sign():
-    codes = [-31, 0, 16, 31]
-    gains = [-0.95, 0.02, 0.52, 1.02]
-    table = weight_table(codes, gains)
-    assert table[31] == pytest.approx(1.0)
-    assert table[0] == pytest.approx(0.0)
-    assert table[16] == pytest.approx(0.5)
-    assert table[-31] == pytest.approx(-0.97)
-    with pytest.raises(MeasureError):
-        weight_table([0, 16], [0.0, 0.5])
-
-
 def synthetic_model(bend=0.0):
     stages = [second_order(30e9, 0.55)] + [second_order(28e9, 0.58) for _ in range(4)]
     gain = [second_order(30e9, 0.5) for _ in range(5)]
     feedthrough = [Rational([0.01], [1.0, 1 / 3.0], 10e9) for _ in range(5)]
-    weights = [{c: c / 32 * (1 - bend * (c / 32) ** 2) for c in range(-31, 32)} for _ in range(5)]
-    return EqualizerModel(stages, gain, feedthrough, weights, [Constant(0.0)] * 5, [0.0] * 5)
+    currents = [Currents.nominal() for _ in range(5)]
+    shape = [[-bend, 0.0, 0.0] for _ in range(5)]
+    return EqualizerModel(stages, gain, feedthrough, currents, [Constant(0.0)] * 5, [0.0] * 5, shape,
+                          [1.0] * 5, [0.01] * 5)
 
 
 @pytest.mark.parametrize("target", [4e9, 5e9, 6e9])
@@ -96,34 +87,140 @@ def test_model_round_trip(tmp_path):
     assert np.allclose(again.response(codes, FREQ), model.response(codes, FREQ))
 
 
-def compressed(code, k):
-    x = code / 32
-    return x / (1 + k * (1 - x ** 2))
+# ----------------------------------------------------------------------
+# Current-domain law
+# ----------------------------------------------------------------------
+
+def unequal_currents():
+    """A DAC whose bits and signs all differ from the design."""
+    return Currents(0.004, [0.0318, 0.0619, 0.1262, 0.2471, 0.5043],
+                    [-0.0309, -0.0633, -0.1238, -0.2512, -0.4968])
 
 
-def test_compression_is_recovered_from_weights_and_ac():
-    k_dc = 2.0
-    weights = {c: compressed(c, k_dc) / compressed(31, k_dc) for c in range(0, 32)}
-    assert compression_at_dc(weights) == pytest.approx(k_dc, rel=1e-3)
-    # K grows and turns with frequency; partial codes follow the law
+def test_law_known_answer_both_signs():
+    assert law(0.5, 1.2) == pytest.approx(0.5 / 1.9)
+    assert law(-0.5, 1.2) == pytest.approx(-0.5 / 1.9)
+    assert dc_weight(FULL_FRACTION, 1.2, [0.1, 0.0, 0.0]) == pytest.approx(1.0)
+    nominal = Currents.nominal()
+    assert nominal.fraction(24) == pytest.approx(0.75)
+    assert nominal.fraction(-5) == pytest.approx(-5 / 32)
+    assert nominal.fraction(0) == 0.0
+
+
+def test_bits_add_in_current_not_in_weight():
+    dac = unequal_currents()
+    assert dac.fraction(24) == pytest.approx(0.004 + 0.2471 + 0.5043)
+    assert dac.fraction(-24) == pytest.approx(0.004 - 0.2512 - 0.4968)
+    assert dac.fraction(3) != pytest.approx(-dac.fraction(-3))
+    weight = lambda code: dc_weight(dac.fraction(code), 1.5, [0, 0, 0])
+    zero = weight(0)
+    assert weight(24) - zero > (weight(16) - zero) + (weight(8) - zero) + 0.05
+
+
+def synthetic_gains(dac, gain=0.33, feedthrough=2e-4, k_dc=1.3, shape=(-0.04, -0.02, -0.05)):
+    return {c: dc_law(gain, feedthrough, k_dc, list(shape), dac, c) for c in DC_STATES}
+
+
+def test_fit_law_recovers_a_known_tap():
+    gains = synthetic_gains(Currents.nominal())
+    gain, feedthrough, k_dc, shape, residue = fit_law(gains)
+    assert gain == pytest.approx(0.33, rel=1e-6)
+    assert feedthrough == pytest.approx(2e-4, abs=1e-9)
+    assert k_dc == pytest.approx(1.3, rel=1e-4)
+    assert shape == pytest.approx([-0.04, -0.02, -0.05], abs=1e-4)
+    assert residue < 1e-8
+
+
+def test_fit_law_of_a_tap_whose_bits_differ():
+    dac = unequal_currents()
+    gains = synthetic_gains(dac)
+    with pytest.raises(MeasureError):
+        fit_law(gains, dac)
+    gain, _, k_dc, shape, residue = fit_law(gains, dac, mirror=False)
+    assert gain == pytest.approx(0.33, rel=1e-5) and k_dc == pytest.approx(1.3, rel=1e-3)
+    # the design's currents cannot follow it
+    assert fit_law(gains, mirror=False)[4] > 100 * max(residue, 1e-9)
+
+
+def test_fit_law_with_a_missing_or_garbled_gain_fails():
+    gains = synthetic_gains(Currents.nominal())
+    del gains[-4]
+    with pytest.raises(MeasureError):
+        fit_law(gains)
+    gains = synthetic_gains(Currents.nominal())
+    gains[8] = float("nan")
+    with pytest.raises(MeasureError):
+        fit_law(gains)
+    gains = synthetic_gains(Currents.nominal())
+    gains[31] = gains[0]
+    with pytest.raises(MeasureError):
+        fit_law(gains)
+
+
+def test_currents_need_five_steps_of_numbers():
+    with pytest.raises(MeasureError):
+        Currents(0.0, [0.1] * 4, [-0.1] * 5)
+    with pytest.raises(MeasureError):
+        Currents(float("nan"), [0.1] * 5, [-0.1] * 5)
+    with pytest.raises(MeasureError):
+        Currents.nominal().fraction(32)
+
+
+def test_loading_is_recovered_and_referred_back():
+    loading = -8e-4
+    dacs = [Currents.nominal()] * 5
+    alone = [{c: dc_law(0.33 + 0.001 * k, 0.0, 1.3, [0, 0, 0], dacs[k], c) for c in DC_STATES} for k in range(5)]
+    same = [{c: g * load_factor(loading, [dacs[k].fraction(c)] * 5) / load_factor(loading, [dacs[k].fraction(c)])
+             for c, g in alone[k].items()} for k in range(5)]
+    mixed_codes = (31, 16, -31, -16, 8)
+    fractions = [dacs[k].fraction(c) for k, c in enumerate(mixed_codes)]
+    mixed = [alone[k][c] * load_factor(loading, fractions) / load_factor(loading, [dacs[k].fraction(c)])
+             for k, c in enumerate(mixed_codes)]
+    assert fit_loading(same, mixed, mixed_codes, dacs) == pytest.approx(loading, rel=1e-6)
+    back = alone_gains(same, loading, dacs)
+    assert back[3][31] == pytest.approx(alone[3][31], rel=1e-12)
+    assert back[3][31] != pytest.approx(same[3][31], rel=1e-4)
+    with pytest.raises(MeasureError):
+        fit_loading(same, mixed, (0, 0, 0, 0, 0), dacs)
+
+
+def test_compression_is_recovered_from_the_ac_runs():
+    k_dc, shape = 1.3, [-0.04, -0.02, -0.05]
+    dac = Currents.nominal()
     k_of_f = k_dc * (1 + 1j * FREQ / 20e9)
     g = second_order(30e9, 0.5)(FREQ)
-    responses = {0: np.full(FREQ.size, 0.01 + 0j)}
-    for c in (8, 16, 24, 31):
-        responses[c] = 0.01 + g * compressed(c, k_of_f) / compressed(31, k_dc)
-    k = compression_response(FREQ, responses, weights, k_dc)
+
+    def tap(code):
+        x = dac.fraction(code)
+        u, u31 = 1 - x * x, 1 - FULL_FRACTION ** 2
+        correction = (1 + k_dc * u) / (1 + k_of_f * u) * (1 + k_of_f * u31) / (1 + k_dc * u31)
+        return 0.01 + g * dc_weight(x, k_dc, shape) * correction
+
+    gain, k = compression_response(FREQ, {c: tap(c) for c in (0, 16, 31)}, dac, k_dc, shape)
     assert np.allclose(k, k_of_f, rtol=1e-6)
+    assert np.allclose(gain, g, rtol=1e-6)
+    with pytest.raises(MeasureError):
+        compression_response(FREQ, {0: tap(0), 31: tap(31)}, dac, k_dc, shape)
 
 
 def test_model_follows_the_compressed_phase():
     k_dc = 2.0
-    k_of_f = k_dc * (1 + 1j * FREQ / 20e9)
     model = synthetic_model()
-    model.weights = [{c: compressed(c, k_dc) / compressed(31, k_dc) for c in range(-31, 32)}] * 5
     model.compression = [lambda f: k_dc * (1 + 1j * np.asarray(f) / 20e9)] * 5
     model.compression_dc = [k_dc] * 5
+    k_of_f = model.compression[0](FREQ)
     g = model.gain[0](FREQ)
-    expected = g * compressed(16, k_of_f) / compressed(31, k_of_f) + model.feedthrough[0](FREQ)
+    expected = g * law(0.5, k_of_f) / law(FULL_FRACTION, k_of_f) + model.feedthrough[0](FREQ)
     assert np.allclose(model.tap_response(0, 16, FREQ), expected, rtol=1e-9)
-    # full code and DC are untouched by the correction
     assert np.allclose(model.tap_response(0, 31, FREQ), g + model.feedthrough[0](FREQ))
+
+
+def test_gain_spread_picks_the_tap_furthest_from_the_median():
+    model = synthetic_model()
+    model.dc_gain = [0.033, 0.334, 0.335, 0.334, 0.333]
+    assert gain_spread(model) == pytest.approx(0.9012, abs=1e-4)
+    model.dc_gain = [0.333, 0.334, 0.335, 0.334, 0.033]
+    assert gain_spread(model) == pytest.approx(0.9012, abs=1e-4)
+    model.dc_gain = [0.0] * 5
+    with pytest.raises(MeasureError):
+        gain_spread(model)

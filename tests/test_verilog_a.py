@@ -14,7 +14,7 @@ from benches.measure import MeasureError
 from benches.model import compare
 from model import codes as code_command
 from model import fit as fit_module
-from model.fit import Constant, EqualizerModel, Rational
+from model.fit import Constant, Currents, EqualizerModel, Rational
 from model.search import find_codes, ranked_codes
 from model.verilog_a import SOURCE, coefficients, netlist, stage_parameters, tap_parameters
 
@@ -33,19 +33,19 @@ def compressed(code, k):
 
 def known_model():
     """Unequal stages and taps, a compression that turns with frequency, and
-    negative weights that are not the mirror of the positive ones."""
+    DACs whose negative steps are not the mirror of the positive ones."""
     stages = [Rational([0.62, -0.05], [1.0, 0.35, 0.04], 10e9)]
     stages += [Rational([1.0 + 0.02 * k, -0.08], [1.0, 0.45, 0.08, 0.004], 10e9) for k in range(4)]
     gain = [Rational([0.5, 0.02 * k], [1.0, 0.3, 0.03], 10e9) for k in range(5)]
     feedthrough = [Rational([0.01, 0.004], [1.0, 0.25], 10e9) for _ in range(5)]
     k_dc = 1.2
-    weights = []
-    for k in range(5):
-        table = {c: compressed(c, k_dc) / compressed(31, k_dc) for c in range(0, 32)}
-        table.update({-c: -(0.97 - 0.01 * k) * table[c] for c in range(1, 32)})
-        weights.append(table)
+    nominal = Currents.nominal()
+    currents = [Currents(0.001 * k, nominal.positive, [-(0.97 - 0.01 * k) * s for s in nominal.positive])
+                for k in range(5)]
+    shape = [[-0.03, 0.01 * k, -0.02] for k in range(5)]
     compression = [Rational([k_dc, 0.3], [1.0, 0.2], 10e9) for _ in range(5)]
-    return EqualizerModel(stages, gain, feedthrough, weights, compression, [k_dc] * 5)
+    return EqualizerModel(stages, gain, feedthrough, currents, compression, [k_dc] * 5, shape,
+                          [0.33] * 5, [0.0] * 5)
 
 
 # ----------------------------------------------------------------------
@@ -68,11 +68,12 @@ def test_buffer_is_referred_to_its_terminated_pins():
     assert stage["n0"] == pytest.approx(1.02) and stage["d3"] == pytest.approx(0.004)
 
 
-def test_tap_carries_both_weight_tables_and_the_compression():
+def test_tap_carries_its_dac_law_and_compression():
     values = tap_parameters(known_model(), 3)
-    assert values["wp31"] == pytest.approx(1.0)
-    assert values["wn31"] == pytest.approx(-0.94)
-    assert values["wp16"] == pytest.approx(compressed(16, 1.2) / compressed(31, 1.2))
+    assert values["xz"] == pytest.approx(0.003)
+    assert values["xp4"] == pytest.approx(0.5)
+    assert values["xn4"] == pytest.approx(-0.47)
+    assert (values["s3"], values["s5"], values["s7"]) == pytest.approx((-0.03, 0.03, -0.02))
     assert values["kn0"] == 1.2 and values["kn1"] == 0.3 and values["kd1"] == 0.2
     assert values["kdc"] == 1.2 and values["gn1"] == pytest.approx(0.06)
 
@@ -96,9 +97,14 @@ def test_response_the_model_cannot_build_fails(response):
         coefficients(response, 4)
 
 
-def test_missing_weight_fails():
+def test_garbled_dac_or_law_fails():
     model = known_model()
-    del model.weights[1][-7]
+    model.shape[1] = [0.1, 0.2]
+    with pytest.raises(MeasureError):
+        tap_parameters(model, 1)
+    model = known_model()
+    model.dc_gain[1] = float("nan")
+    model.compression_dc[1] = float("nan")
     with pytest.raises(MeasureError):
         tap_parameters(model, 1)
 
