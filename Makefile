@@ -12,7 +12,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= typical
 TARGET_GHZ ?= 5
 
-.PHONY: all logic layout model layout_plot flow test pytest signoff codes amplitude channel crossed plots clean
+.PHONY: all logic layout model layout_plot flow test pytest signoff codes amplitude channel crossed mismatch plots clean
 
 all: logic layout model
 
@@ -88,11 +88,15 @@ signoff: all
 
 # From the fit that the last notch or model run stored for the corner, in
 # seconds; CHECK=1 also runs the notch bench on transistors at that corner.
+# TEMP picks a fit at another temperature, and CALIBRATION a part's weight
+# readings taken at that corner and temperature.
 codes:
-	@$(PYTHON) -m model.codes "$(TARGET_GHZ)" "$(CORNER)"
+	@$(PYTHON) -m model.codes "$(TARGET_GHZ)" "$(CORNER)" \
+	    $(if $(TEMP),--temp "$(TEMP)") $(if $(CALIBRATION),--calibration "$(CALIBRATION)")
 	@if [ "$(CHECK)" = 1 ]; then \
 	    $(MAKE) --no-print-directory all && \
-	    NOTCH_TARGETS_GHZ=$(TARGET_GHZ) signoff sim signoff/equalizer.toml notch --corner $(CORNER); \
+	    NOTCH_TARGETS_GHZ=$(TARGET_GHZ) signoff sim signoff/equalizer.toml notch --corner $(CORNER) \
+	        $(if $(TEMP),--at temp=$(TEMP)); \
 	fi
 
 # ----------------------------------------------------------------------
@@ -131,6 +135,32 @@ channel: all
 clean:
 	rm -rf build
 	$(MAKE) -C logic clean
+
+# ----------------------------------------------------------------------
+# Notch over mismatch, nominal and calibrated codes (not part of CI)
+# ----------------------------------------------------------------------
+
+# The nominal notch bench at each corner stores the fit that the samples
+# read. Each sample's run fails while the core has no test DAC, so the
+# status of the sample runs is ignored and the record holds what each one
+# left; make fails with it. SAMPLES and JOBS set the size and the cores.
+SAMPLES       ?= 10
+JOBS          ?= 2
+MISMATCH_SEED ?= 20260
+MISMATCH_RUNS := build/signoff/mismatch_typical build/signoff/mismatch_fast
+
+mismatch: all
+	rm -rf $(MISMATCH_RUNS)
+	signoff sim signoff/equalizer.toml notch --corner typical --at temp=27 \
+	    --out build/signoff/mismatch_nominal_typical > build/mismatch_nominal_typical.log 2>&1
+	signoff sim signoff/equalizer.toml notch --corner fast --at temp=-20 \
+	    --out build/signoff/mismatch_nominal_fast > build/mismatch_nominal_fast.log 2>&1
+	-signoff sim signoff/mismatch/record.toml mismatch --corner typical --at temp=27 \
+	    --samples $(SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) --out build/signoff/mismatch_typical
+	-signoff sim signoff/mismatch/record.toml mismatch --corner fast --at temp=-20 \
+	    --samples $(SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) --out build/signoff/mismatch_fast
+	$(PYTHON) -m benches.mismatch record build/signoff/mismatch_typical/spec/mismatch/*/mismatch.json \
+	    build/signoff/mismatch_fast/spec/mismatch/*/mismatch.json
 
 # ----------------------------------------------------------------------
 # Datasheet plots from the last sign-off run

@@ -53,19 +53,50 @@ def report(model, codes, predicted, target):
     return "\n".join(lines)
 
 
+def options(arguments):
+    """TARGET_GHZ CORNER, then --temp C and --calibration FILE, each optional."""
+    usage = "usage: python3 -m model.codes TARGET_GHZ CORNER [--temp C] [--calibration FILE]"
+    if len(arguments) < 2:
+        raise MeasureError(usage)
+    target, corner, rest = arguments[0], arguments[1], list(arguments[2:])
+    chosen = {"--temp": "", "--calibration": ""}
+    while rest:
+        name = rest.pop(0)
+        if name not in chosen or not rest:
+            raise MeasureError(usage)
+        chosen[name] = rest.pop(0)
+    return target, corner, chosen["--temp"], chosen["--calibration"]
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        raise MeasureError("usage: python3 -m model.codes TARGET_GHZ CORNER")
-    target = target_hz(arguments[0])
-    corner = arguments[1]
+    text, corner, temp_text, calibration = options(arguments)
+    target = target_hz(text)
     temp = corner_temperature(corner)
+    if temp_text:
+        try:
+            temp = float(temp_text)
+        except ValueError:
+            raise MeasureError("TEMP must be a number in C, not '%s'" % temp_text) from None
+    readings = None
+    if calibration:
+        from model.calibration import read_readings
+        read_corner, read_temp, readings = read_readings(calibration)
+        if (read_corner, read_temp) != (corner, temp):
+            raise MeasureError("the calibration was taken at %s %g C, not at the fit's %s %g C"
+                               % (read_corner, read_temp, corner, temp))
     path = stored_fit(corner, temp)
     if not path.is_file():
         raise MeasureError("no fit for %s at %g C in %s; run the notch or model bench at that corner first"
                            % (corner, temp, path.parent.relative_to(ROOT)))
     model = EqualizerModel.load(path)
-    codes, predicted = find_codes(model, target)
     print("fit: %s" % path.relative_to(ROOT))
+    if readings is not None:
+        from model.calibration import calibrate, corrected_model
+        part, rms = calibrate(model, readings)
+        model = corrected_model(model, part)
+        print("calibration: %s, readings matched to %.1f counts rms" % (Path(calibration).name, rms))
+        print("path gains (tap 0 to 4): %s" % " ".join("%.4f" % p for p in part.path))
+    codes, predicted = find_codes(model, target)
     print(report(model, codes, predicted, target))
 
 
