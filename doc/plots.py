@@ -4,7 +4,8 @@
 #
 # Writes the notch at each corner, the last tap's response and the wake-up
 # from the runs under build/signoff/equalizer/spec, the notch against input
-# amplitude from doc/amplitude.csv (make amplitude), the drawn line from
+# amplitude from doc/amplitude.csv (make amplitude), the notch over
+# mismatch from doc/mismatch.csv (make mismatch), the drawn line from
 # build/gds (make all), and the channel's eyes from the typical run of
 # make channel. Every plot whose data exist is written; a missing one is
 # named and make plots fails.
@@ -151,6 +152,37 @@ def amplitude_plot(path):
 
 
 # ----------------------------------------------------------------------
+# Notch over mismatch
+# ----------------------------------------------------------------------
+
+def mismatch_plot(path):
+    """Each sample's notch at each target, nominal and calibrated codes, from doc/mismatch.csv."""
+    import csv
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    rows = [row for row in csv.DictReader(lines) if row["seed"] not in ("median", "worst") and row["notch_db"]]
+    if not rows:
+        raise ValueError("%s holds no sample's notch" % path.name)
+    sets = sorted({(row["corner"], row["temp_c"], row["codes_from"], row["scored_at_c"]) for row in rows})
+    figure, axes = plt.subplots(figsize=(6, 2.6), dpi=DPI)
+    for index, key in enumerate(sets):
+        chosen = [row for row in rows if (row["corner"], row["temp_c"], row["codes_from"], row["scored_at_c"]) == key]
+        targets = np.array([float(row["target_ghz"]) for row in chosen])
+        depths = np.array([float(row["notch_db"]) for row in chosen])
+        label = "%s %g C, %s codes" % (key[0], float(key[1]), key[2].split()[0])
+        if key[3] != key[1]:
+            label += ", scored at %g C" % float(key[3])
+        axes.plot(targets + 0.08 * (index - (len(sets) - 1) / 2), depths, "o", ms=4, label=label)
+    axes.axhline(25, color="grey", lw=0.8, ls="--")
+    axes.set_xticks([4, 5, 6])
+    axes.set_xlabel("Notch target (GHz)")
+    axes.set_ylabel("Notch (dB)")
+    axes.set_title("Notch of each mismatch sample", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, alpha=0.3)
+    save(figure, "mismatch.png")
+
+
+# ----------------------------------------------------------------------
 # Wake-up
 # ----------------------------------------------------------------------
 
@@ -245,6 +277,7 @@ def main(argv):
             for corner, run, label in NOTCH_RUNS]
     jobs += [("bandwidth", bandwidth_plot, ([(label, spec / "bandwidth" / run) for run, label in BANDWIDTH_RUNS],)),
              ("amplitude", amplitude_plot, (DOC / "amplitude.csv",)),
+             ("mismatch", mismatch_plot, (DOC / "mismatch.csv",)),
              ("wake", wake_plot, (spec / "wake" / WAKE_RUN,)),
              ("channel eyes", channel_plot, (channel_run,)),
              ("layout", layout_plot, (LAYOUT_GDS,))]
