@@ -623,3 +623,57 @@ bench.
    no operating point. About 600 operating points remain in a run, each
    taking 400 to 900 Newton iterations through gmin stepping on the kit's
    devices, and the locked rows fix the runs.
+
+8 Model in the DAC current and the mismatch record
+==================================================
+
+8.1 The law alone misses codes near full weight
+   The model now holds each tap's DAC as its code-0 fraction and one
+   current step for each bit and sign, mapped through the tap's own law
+   x / (1 + K (1 - x^2)). With the design's steps, that law left up to
+   3.9e-3 of full weight against tap 2's DC sweep at typical (codes 8 to
+   31, other taps at code 0), where the notch needs about 1e-3. Fitting the
+   ten steps freely to the eleven bit states matched them to 1e-9 but missed
+   codes 27 to 30 by 1 %. Each tap's law now carries three odd terms
+   (x^3, x^5, x^7), the steps keep their design values on the nominal
+   circuit, and the DC runs add codes 24 and 29. Codes 8 to 30 then follow
+   within 1.2e-4 of full weight.
+
+8.2 Taps load each other at the summing node
+   Tap 2's gain at +31 read 0.33432 with the other taps at code 0 and
+   0.33538 with them at full code, and 0.33449 with them at 16. The other
+   taps' loading of the summing node grows with their |x|, by about
+   -8.4e-4 |x|^3 each at typical. It scales every tap alike, so a notch does
+   not see it, but the DC runs set all five taps to one code to share an
+   operating point, which would have read full code 0.3 % high against the
+   bits. One more operating point with unequal codes (31, 16, -31, -16, 8)
+   measures the loading, and every gain is referred back to the other taps
+   at code 0. The AC runs keep the other taps at code 0.
+
+8.3 Code steps in a DC sweep are not cheap
+   Stepping the codes of the tap block in one DC sweep cost about 390
+   Newton iterations a code, more than a fresh operating point (289),
+   because every step fell back to gmin stepping. Ramping the bit levels
+   in four or ten steps a code still cost 150 and 65 iterations a point.
+   Five tap blocks in one deck took 7.7 times one block's operating point
+   and 8 times its parsing. The taps' deck therefore sets all five taps to
+   each code in turn and steps their inputs one after another, so one
+   operating point serves five taps, and the input steps are one-sided
+   (six points instead of ten). ngspice computes an operating point before
+   every AC run even with ``noopac``, because the circuit is not linear,
+   so each tap's AC run at codes 0, 16 and 31 costs one.
+
+8.4 Single-bit readings and full-code weights
+   The law's slope in x rises from 1 / (1 + K) at code 0 to about
+   (1 + 2K) at full code, so a step error that a single-bit reading leaves
+   at 0.4 % of full weight grows by about seven times at codes near 31,
+   where the notch codes sit. On a synthetic part with 1 % per bit and
+   readings at their mean value, the calibration restored notches of 31 to
+   35 dB from 6 to 16 dB. With sixteen dithered pairs (about 3 counts of
+   noise a reading) it made them worse, because the 62 corrections follow
+   the noise of 55 readings. Each DAC's steps are held to their design span
+   (every unit but the standing pair is in one step of each sign), because
+   the readings alone cannot split a tap's path gain from the size of its
+   steps, and a wrong split is worst at full code. The dithered case stays in tests/test_calibration.py as an expected
+   failure. Readings of full code, or more pairs, are needed before the
+   record can meet its goal.
