@@ -677,3 +677,13 @@ bench.
    steps, and a wrong split is worst at full code. The dithered case stays in tests/test_calibration.py as an expected
    failure. Readings of full code, or more pairs, are needed before the
    record can meet its goal.
+
+8.5 Fitting five taps costs about two CPU minutes more a fit
+   Run one after the other on the same loaded machine (typical), the old
+   tap deck (tap 2 alone, ten DC codes and five AC runs) took 102 s of CPU
+   and the new deck of five taps (sixteen DC operating points and fifteen
+   AC runs) 217 s, with 12 s for the line in both. A fit thus grew from
+   114 s to 229 s, against the 1.5 minutes that were allowed. Each DC
+   state costs about 440 Newton iterations and each AC run about 290, and
+   the AC runs at code 0 and 16 (ten operating points) are the part that
+   a shared tap response would save.
