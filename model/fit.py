@@ -236,7 +236,9 @@ def fit_law(gains, currents=None, mirror=True):
     if not result.success or not np.all(np.isfinite(result.x)):
         raise MeasureError("the current-domain fit did not converge")
     gain, feedthrough, k_dc = result.x[:3]
-    if not 0 <= k_dc < 20:
+    # A tap with little degeneration left (a starved bias) fits K near zero,
+    # either side of it; the law has no pole for K above -1.
+    if not -1 < k_dc < 20:
         raise MeasureError("the fitted compression K = %.3g is not physical" % k_dc)
     return gain, feedthrough, k_dc, list(result.x[3:]), float(np.max(np.abs(result.fun)))
 
