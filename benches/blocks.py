@@ -12,7 +12,7 @@ from benches import deck
 from benches import ngspice
 from benches.measure import MeasureError
 from model.fit import (DC_STATES, FULL_CODE, TAPS, Currents, alone_gains, build_model, fit_loading,
-                       gain_spread, stored_fit)
+                       gain_spread, response_spread_db, stored_fit)
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "circuits" / "equalizer_core.sp"
@@ -260,7 +260,7 @@ def fitted_model(folder, includes):
     """Line and tap-alone runs at the corner, and the model fitted from them.
 
     Prints the DC residue of the current-domain fits and the spread of the
-    taps' full-scale DC gains. Returns the model, its fit error in dB and
+    taps' full-scale DC gains and of their full-weight responses. Returns the model, its fit error in dB and
     the line run's (frequency, tap points, pins, tap-point levels). The
     model is also stored under build/ for the corner and temperature, where
     the code command finds it.
@@ -274,6 +274,7 @@ def fitted_model(folder, includes):
         print("dc_gain_tap%d = %.5f" % (k, model.dc_gain[k]))
     print("weight_residue = %.2e" % residue)
     print("tap_gain_spread_pct = %.3f" % (100 * gain_spread(model)))
+    print("tap_response_spread_db = %.4f" % response_spread_db(model))
     model.save(folder / "model.json")
     corner, temp = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
     if corner and temp:

@@ -546,6 +546,19 @@ def build_model(line_freq, points, tap_data, mirror=True):
     return model, max(errors), max(residues)
 
 
+SPREAD_BAND = (300e6, 6e9)
+
+
+def response_spread_db(model, points=58):
+    """Largest dB departure of a tap's full-weight response from the five taps' median, up to 6 GHz."""
+    freq = np.linspace(SPREAD_BAND[0], SPREAD_BAND[1], points)
+    magnitudes = np.array([np.abs(model.tap_response(k, FULL_CODE, freq)) for k in range(TAPS)])
+    middle = np.median(magnitudes, axis=0)
+    if not (np.all(np.isfinite(magnitudes)) and np.all(magnitudes > 0)):
+        raise MeasureError("a tap's full-weight response has no magnitude")
+    return float(np.max(np.abs(20 * np.log10(magnitudes / middle))))
+
+
 def gain_spread(model):
     """Largest departure of a tap's full-scale DC gain from the five taps' median."""
     gains = np.abs(np.array(model.dc_gain))

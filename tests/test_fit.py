@@ -7,7 +7,7 @@ import pytest
 
 from model.fit import (DC_STATES, FULL_FRACTION, Constant, Currents, EqualizerModel, Rational, alone_gains,
                        code_bits, compression_response, dc_law, dc_weight, fit_law, fit_loading, gain_spread,
-                       fit_rational, law, load_factor)
+                       fit_rational, law, load_factor, response_spread_db)
 from benches.measure import MeasureError, notch_depth_db
 from model.search import find_codes
 
@@ -232,3 +232,17 @@ def test_fit_law_of_a_starved_tap_with_k_near_zero():
     # the shape terms trade with so small a K
     assert gain == pytest.approx(0.03, rel=1e-5) and -0.02 < k_dc < 0.01
     assert residue < 1e-8
+
+
+def test_response_spread_finds_the_odd_tap_in_either_place():
+    model = synthetic_model()
+    assert response_spread_db(model) == pytest.approx(0.0, abs=1e-9)
+    for odd in (0, 4):
+        model = synthetic_model()
+        model.feedthrough = [Constant(0.0)] * 5
+        whole = model.gain[odd]
+        model.gain[odd] = Rational(whole.numerator * 0.5, whole.denominator, whole.scale)
+        assert response_spread_db(model) == pytest.approx(6.0206, abs=1e-4)
+    model.gain[4] = Rational([0.0], [1.0, 0.0], 10e9)
+    with pytest.raises(MeasureError):
+        response_spread_db(model)
