@@ -687,3 +687,15 @@ bench.
    state costs about 440 Newton iterations and each AC run about 290, and
    the AC runs at code 0 and 16 (ten operating points) are the part that
    a shared tap response would save.
+
+8.6 Planted tap fault passed the DC gain row
+   With tap 0's bias mirror at a tenth of its width, tap 0 is fitted from
+   its own run and the model follows it (0.087 dB against the core, model
+   bench at typical on the faulty copy). The first row on the model, the
+   five full-scale DC gains within 1 % of their median, read 0.97 % on the
+   faulty copy against 0.16 % on the clean one, so it passed. Earlier the
+   fit had also stopped on the faulty copy, because tap 0 fitted K = -0.004
+   and the fit took K below zero as unphysical. A starved tap now fits K
+   down to -1, and the row holds each tap's fitted full-weight response up
+   to 6 GHz within 0.2 dB of the median, where the faulty tap 0 lies 2.9 dB
+   off and the clean taps at most 0.025 dB.
