@@ -284,3 +284,32 @@ def loop_peak(freq, loop_gain):
     magnitude = np.abs(loop_gain)
     index = int(np.argmax(magnitude))
     return float(magnitude[index]), float(freq[index])
+
+
+def integrated_noise(freq, density, stop):
+    """Rms noise from an output density in V/sqrt(Hz), integrated up to stop."""
+    freq, density = _check_arrays(freq, density)
+    _check_frequency(freq)
+    if np.any(density < 0):
+        raise MeasureError("a noise density is negative")
+    if stop > freq[-1] * (1 + 1e-9) or stop <= freq[0]:
+        raise MeasureError("the noise sweep does not reach %.3g Hz" % stop)
+    inside = freq <= stop * (1 + 1e-9)
+    power = density[inside] ** 2
+    return float(math.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(freq[inside]))))
+
+
+def density_at(freq, density, at):
+    """Noise density at one frequency, interpolated in log frequency."""
+    freq, density = _check_arrays(freq, density)
+    _check_frequency(freq)
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError("%.3g Hz lies outside the noise sweep" % at)
+    return float(np.interp(math.log(at), np.log(freq), density))
+
+
+def snr_db(signal_peak, noise_rms):
+    """Ratio of a sine's rms to an rms noise, in dB."""
+    if noise_rms <= 0 or signal_peak <= 0:
+        raise MeasureError("signal and noise must both be positive")
+    return 20 * math.log10(signal_peak / math.sqrt(2) / noise_rms)

@@ -13,7 +13,8 @@ from benches import deck
 from benches import ngspice
 from benches.blocks import (NO_DIRECT_ATTEMPT, diff, difference_db, fitted_model, header_lines,
                             logic_level, model_responses, read_complex, wrdata)
-from benches.measure import MeasureError, fundamental, worst
+from benches.measure import (MeasureError, density_at, fundamental, integrated_noise, snr_db,
+                             worst)
 from model.search import REFERENCE, check_target, ranked_codes
 
 # whole-circuit AC grid
@@ -23,6 +24,11 @@ GRID_STOP = 20e9
 # Verilog-A model against the fit: the chosen codes and the runners-up
 RANKED = 3
 MODEL_SWEEP = "ac lin 200 100e6 20e9"
+
+# output noise after each whole-circuit AC run
+NOISE_SWEEP = "dec 20 1e6 10e9"
+NOISE_STOP = 10e9
+SAVED = "save v(out_p) v(out_n) v(in_p) v(in_n)\n"
 
 # rated input, one tone at a time
 RATED_VPPD = 0.2
@@ -81,16 +87,22 @@ def whole_circuit(folder, includes, plan, pins):
     far below gear's.
     """
     amplitude = {f: RATED_VPPD / 4 / abs(pins(f)) for f in {REFERENCE} | {t for _, t, _ in plan}}
-    control = ".control\nset wr_singlescale\nset wr_vecnames\nsave v(out_p) v(out_n) v(in_p) v(in_n)\n"
+    control = ".control\nset wr_singlescale\nset wr_vecnames\n" + SAVED
     control += "option method=trap\n"
     indices = {}
     vdig = logic_level()
-    for name, target, codes in plan:
+    for number, (name, target, codes) in enumerate(plan):
         for prefix, code in zip(deck.TAP_NAMES, codes):
             control += deck.alter_code(prefix, code, vdig)
         start, step, points, indices[name] = grid(target)
         control += "ac lin %d %.9g %.9g\n" % (points, start, start + (points - 1) * step)
         control += wrdata("%s_sweep.dat" % name, [("h", diff("out"))])[0]
+
+        # Noise saves nothing under a save list, so the list is lifted for
+        # it. Each noise run leaves a spectrum plot and a total plot.
+        control += ("delete all\nnoise v(out_p,out_n) vsig_p %s\n%s"
+                    "setplot noise%d\nwrdata %s_noise.dat onoise_spectrum\n"
+                    % (NOISE_SWEEP, SAVED, 2 * number + 1, name))
         control += tone_lines("%s_reference" % name, REFERENCE, amplitude[REFERENCE])
         control += tone_lines("%s_target" % name, target, amplitude[target])
     text = (deck.title("notch whole circuit") + includes + deck.SUPPLIES
@@ -108,7 +120,8 @@ def whole_circuit(folder, includes, plan, pins):
             exact[f] = data["h"][i]
         rated = {f: tone_gain(folder / ("%s_%s.dat" % (name, kind)), f)
                  for kind, f in (("reference", REFERENCE), ("target", target))}
-        results[name] = (freq, data["h"], exact, rated)
+        noise = ngspice.read_table(folder / ("%s_noise.dat" % name), ["frequency", "onoise_spectrum"])
+        results[name] = (freq, data["h"], exact, rated, (noise["frequency"], noise["onoise_spectrum"]))
     return results
 
 
@@ -190,12 +203,14 @@ def main():
         searched += [entry[0] for entry in ranked]
     va_difference(folder, model, searched)
 
-    results = whole_circuit(folder, includes, [entry[:3] for entry in plan],
-                            lambda f: np.interp(f, line_freq, pins.real) + 1j * np.interp(f, line_freq, pins.imag))
+    def pin_ratio(f):
+        return np.interp(f, line_freq, pins.real) + 1j * np.interp(f, line_freq, pins.imag)
+
+    results = whole_circuit(folder, includes, [entry[:3] for entry in plan], pin_ratio)
 
     depths, rated, chosen = {}, {}, {}
     for name, target, codes, predicted in plan:
-        freq, response, exact, tones = results[name]
+        freq, response, exact, tones, (noise_freq, noise_density) = results[name]
         label = label_of(target)
         depth = 20 * np.log10(abs(exact[REFERENCE]) / abs(exact[target]))
         (reference, reference_vppd), (at_target, target_vppd) = tones[REFERENCE], tones[target]
@@ -211,6 +226,15 @@ def main():
         print("notch_rated_%s_db = %.3f" % (label, depth_rated))
         print("rated_gain_300mhz_%s = %.4f" % (label, abs(reference)))
         print("rated_pins_%s_mvppd = %.1f" % (label, target_vppd * 1e3))
+
+        # noise, referred to the pins through the AC run's own gain
+        output_rms = integrated_noise(noise_freq, noise_density, NOISE_STOP)
+        pin_gain = abs(exact[REFERENCE]) / abs(pin_ratio(REFERENCE))
+        print("noise_out_%s_uvrms = %.1f" % (label, output_rms * 1e6))
+        print("noise_out_300mhz_%s_nv = %.2f" % (label, density_at(noise_freq, noise_density, REFERENCE) * 1e9))
+        print("noise_in_300mhz_%s_nv = %.1f"
+              % (label, density_at(noise_freq, noise_density, REFERENCE) / pin_gain * 1e9))
+        print("snr_rated_%s_db = %.1f" % (label, snr_db(RATED_VPPD / 2 * abs(reference), output_rms)))
 
         # predicted against simulated
         predicted_response = model.response(codes, freq)

@@ -64,80 +64,8 @@ ipr4_n  0 shunt4_n dc 0 ac 0 180
 * ----------------------------------------------------------------------
 * The loops are broken inside the stages, so this bench runs the stage's
 * schematic and adds the wiring that the extraction of the drawn line
-* (signoff pex, parasitics "c") finds on each stage's nets: each net's
-* capacitance to everything but its partner lumped to vss, and the
-* partner's share across the pair. Stage 1's series tail has 19.8 fF, the
-* others 23.6 fF. ngspice's flattened names (xamp1.emitter_p) reach the
-* nets inside delay_stage_amp.
-.param cw_emitter_p=5.77f   cw_emitter_n=6.45f   cw_emitter_pn=2.36f
-.param cw_shunt_p=6.83f     cw_shunt_n=5.79f     cw_shunt_pn=1.86f
-.param cw_tap_p=7.94f       cw_tap_n=8.15f       cw_tap_pn=2.02f
-.param cw_out_p=15.27f      cw_out_n=15.05f      cw_out_pn=2.06f
-.param cw_shunt_tail=8.61f  cw_shunt_sink=22.76f cw_follower=3.99f
-cwe1_p  xamp1.emitter_p 0 {cw_emitter_p}
-cwe1_n  xamp1.emitter_n 0 {cw_emitter_n}
-cwe1    xamp1.emitter_p xamp1.emitter_n {cw_emitter_pn}
-cws1_p  shunt1_p 0 {cw_shunt_p}
-cws1_n  shunt1_n 0 {cw_shunt_n}
-cws1    shunt1_p shunt1_n {cw_shunt_pn}
-cwt1_p  tap1_p 0 {cw_tap_p}
-cwt1_n  tap1_n 0 {cw_tap_n}
-cwt1    tap1_p tap1_n {cw_tap_pn}
-cwo1_p  link1_p 0 {cw_out_p}
-cwo1_n  link1_n 0 {cw_out_n}
-cwo1    link1_p link1_n {cw_out_pn}
-cwst1   xamp1.series_tail 0 19.8f
-cwht1   xamp1.shunt_tail 0 {cw_shunt_tail}
-cwhs1   xamp1.shunt_sink 0 {cw_shunt_sink}
-cwfc1   xamp1.follower_collector 0 {cw_follower}
-cwe2_p  xamp2.emitter_p 0 {cw_emitter_p}
-cwe2_n  xamp2.emitter_n 0 {cw_emitter_n}
-cwe2    xamp2.emitter_p xamp2.emitter_n {cw_emitter_pn}
-cws2_p  shunt2_p 0 {cw_shunt_p}
-cws2_n  shunt2_n 0 {cw_shunt_n}
-cws2    shunt2_p shunt2_n {cw_shunt_pn}
-cwt2_p  tap2_p 0 {cw_tap_p}
-cwt2_n  tap2_n 0 {cw_tap_n}
-cwt2    tap2_p tap2_n {cw_tap_pn}
-cwo2_p  link2_p 0 {cw_out_p}
-cwo2_n  link2_n 0 {cw_out_n}
-cwo2    link2_p link2_n {cw_out_pn}
-cwst2   xamp2.series_tail 0 23.6f
-cwht2   xamp2.shunt_tail 0 {cw_shunt_tail}
-cwhs2   xamp2.shunt_sink 0 {cw_shunt_sink}
-cwfc2   xamp2.follower_collector 0 {cw_follower}
-cwe3_p  xamp3.emitter_p 0 {cw_emitter_p}
-cwe3_n  xamp3.emitter_n 0 {cw_emitter_n}
-cwe3    xamp3.emitter_p xamp3.emitter_n {cw_emitter_pn}
-cws3_p  shunt3_p 0 {cw_shunt_p}
-cws3_n  shunt3_n 0 {cw_shunt_n}
-cws3    shunt3_p shunt3_n {cw_shunt_pn}
-cwt3_p  tap3_p 0 {cw_tap_p}
-cwt3_n  tap3_n 0 {cw_tap_n}
-cwt3    tap3_p tap3_n {cw_tap_pn}
-cwo3_p  link3_p 0 {cw_out_p}
-cwo3_n  link3_n 0 {cw_out_n}
-cwo3    link3_p link3_n {cw_out_pn}
-cwst3   xamp3.series_tail 0 23.6f
-cwht3   xamp3.shunt_tail 0 {cw_shunt_tail}
-cwhs3   xamp3.shunt_sink 0 {cw_shunt_sink}
-cwfc3   xamp3.follower_collector 0 {cw_follower}
-cwe4_p  xamp4.emitter_p 0 {cw_emitter_p}
-cwe4_n  xamp4.emitter_n 0 {cw_emitter_n}
-cwe4    xamp4.emitter_p xamp4.emitter_n {cw_emitter_pn}
-cws4_p  shunt4_p 0 {cw_shunt_p}
-cws4_n  shunt4_n 0 {cw_shunt_n}
-cws4    shunt4_p shunt4_n {cw_shunt_pn}
-cwt4_p  tap4_p 0 {cw_tap_p}
-cwt4_n  tap4_n 0 {cw_tap_n}
-cwt4    tap4_p tap4_n {cw_tap_pn}
-cwo4_p  link4_p 0 {cw_out_p}
-cwo4_n  link4_n 0 {cw_out_n}
-cwo4    link4_p link4_n {cw_out_pn}
-cwst4   xamp4.series_tail 0 23.6f
-cwht4   xamp4.shunt_tail 0 {cw_shunt_tail}
-cwhs4   xamp4.shunt_sink 0 {cw_shunt_sink}
-cwfc4   xamp4.follower_collector 0 {cw_follower}
+* finds on each stage's nets, written into wire_loads.sp by the bench.
+.include wire_loads.sp
 
 * stage 4 drives a full stage, whose input matches the line's dummy; the
 * comparator is absent here, so its bias output feeds this stage

@@ -244,3 +244,44 @@ def test_worst_in_both_orders():
         measure.worst({"a": float("nan")}, "min")
     with pytest.raises(MeasureError):
         measure.worst({}, "min")
+
+
+# ----------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------
+
+def test_white_noise_integrates_to_its_bandwidth():
+    freq = np.logspace(6, 10, 81)
+    density = np.full(freq.size, 5e-9)
+    assert measure.integrated_noise(freq, density, 10e9) == pytest.approx(5e-9 * math.sqrt(10e9 - 1e6), rel=1e-6)
+    assert measure.integrated_noise(freq, density, 1e9) == pytest.approx(5e-9 * math.sqrt(1e9 - 1e6), rel=1e-6)
+
+
+def test_noise_density_at_a_point():
+    freq = np.array([1e8, 1e9])
+    assert measure.density_at(freq, np.array([2e-9, 4e-9]), math.sqrt(1e17)) == pytest.approx(3e-9)
+    assert measure.density_at(freq, np.array([4e-9, 2e-9]), math.sqrt(1e17)) == pytest.approx(3e-9)
+
+
+def test_snr_of_a_known_sine():
+    assert measure.snr_db(math.sqrt(2) * 1e-3, 1e-4) == pytest.approx(20.0)
+    assert measure.snr_db(math.sqrt(2) * 1e-4, 1e-3) == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("freq, density, stop", [
+    ([1e6, 1e7], [1e-9, 1e-9], 1e9),
+    ([1e6, 1e7], [1e-9, -1e-9], 1e7),
+    ([1e7, 1e6], [1e-9, 1e-9], 1e7),
+    ([1e6, 1e7], [1e-9, float("nan")], 1e7),
+    ([1e6], [1e-9], 1e6),
+])
+def test_bad_noise_sweep_fails(freq, density, stop):
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(np.array(freq), np.array(density), stop)
+
+
+def test_noise_outside_the_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.density_at(np.array([1e6, 1e7]), np.array([1e-9, 1e-9]), 3e8)
+    with pytest.raises(measure.MeasureError):
+        measure.snr_db(1e-3, 0.0)
