@@ -26,6 +26,11 @@ GATES = ROOT / "build" / "logic" / "equalizer_control.spice"
 MAX_STEP = 1e-9
 GATE_OPTIONS = ".options klu\n"
 
+# The gates alone stopped on their clock node with a timestep too small at
+# fast devices, 3.135 V and 85 C, just after reset. The raised charge floor
+# of the truncation error carries them through, as it does the trim bench.
+LOGIC_OPTIONS = ".options klu chgtol=1e-13\n"
+
 
 QUIET_DRIVER = """
 * driver parked at its common mode, 50 ohm a side
@@ -122,7 +127,7 @@ def build(mode, header, netlist, probes):
     control, core_columns = control_lines("power_core", [("vcc", "vvcc"), ("vdig", "vvdig")], [], 50e-9)
     core_text = (deck.title("power of the core, codes held") + includes + deck.SUPPLIES
                  + QUIET_DRIVER + deck.core(codes) + control)
-    control, logic_columns = control_lines("power_logic", [("logic", "vdd_logic")], [], stop, GATE_OPTIONS)
+    control, logic_columns = control_lines("power_logic", [("logic", "vdd_logic")], [], stop, LOGIC_OPTIONS)
     logic_text = (deck.title("power of the logic's gates") + deck.includes(header, cells, GATES)
                   + logic_alone() + control)
     return [("power_core", core_text, core_columns), ("power_logic", logic_text, logic_columns)]

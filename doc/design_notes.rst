@@ -623,3 +623,39 @@ bench.
    no operating point. About 600 operating points remain in a run, each
    taking 400 to 900 Newton iterations through gmin stepping on the kit's
    devices, and the locked rows fix the runs.
+
+
+11 Noise and review repairs
+===========================
+
+11.1 Noise run saved nothing
+   The first .noise run in the notch bench's whole-circuit deck stopped
+   with "no data saved for Noise analysis", because the deck's save list
+   names only the output and pin voltages and ngspice then keeps no noise
+   vector. The save list is deleted before each noise run and given again
+   after it.
+
+11.2 Stale wire loads in the stability bench
+   The stability bench added the drawn line's wire loads as fifteen
+   numbers typed in from one extraction, so a redraw would have left them
+   stale (DR-24). The bench is now a command that reads every capacitor of
+   the extracted line from the run's netlist, lumps each stage's own, and
+   fails when the line in the netlist is not extracted. On the current
+   layout it gives the typed figures to 0.01 fF for stages 2 to 4 and adds
+   what the typed figures lacked: stage 1's own values (its emitters carry
+   0.3 fF less) and every series tail (19.8 fF on stage 1, 23.6 fF on the
+   others). The phase margin at typical moved from 79.25 to 79.26 degrees
+   and the common-mode peak from 0.3664 to 0.3663
+   (``signoff sim signoff/equalizer.toml stability --corner typical
+   --at temp=27`` before and after, on commit 16cde76's parent and on
+   16cde76).
+
+11.3 Gates stopped on their clock at fast devices and low supply
+   The power bench's transient of the logic's gate netlist stopped with a
+   timestep too small on node clk at 6.57 ns (fast devices, 3.135 V,
+   85 C, 1.08 V logic), just after reset, with and without KLU (DR-25).
+   With the raised charge floor of the truncation error (chgtol=1e-13),
+   as the trim bench uses, it runs through: 236.69 mW at that crossing,
+   and 244.89 mW at typical as before (``signoff sim
+   signoff/crossed/corners.toml power --corner fast_hot_low`` and
+   ``signoff sim signoff/equalizer.toml power --corner typical``).

@@ -2,8 +2,9 @@
 # plots.py              Datasheet plots from a sign-off run's data
 # ----------------------------------------------------------------------
 #
-# Writes the notch at each corner, the last tap's response and the wake-up
-# from the runs under build/signoff/equalizer/spec, the notch against input
+# Writes the notch at each corner, the output noise at typical, the last
+# tap's response and the wake-up from the runs under
+# build/signoff/equalizer/spec, the notch against input
 # amplitude from doc/amplitude.csv (make amplitude), the drawn line from
 # build/gds (make all), and the channel's eyes from the typical run of
 # make channel. Every plot whose data exist is written; a missing one is
@@ -109,6 +110,28 @@ def bandwidth_plot(runs):
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
     save(figure, "bandwidth.png")
+
+
+# ----------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------
+
+def noise_plot(folder, label):
+    chosen = json.loads((folder / "codes.json").read_text())
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    for run, entry in sorted(chosen.items(), key=lambda item: item[1]["target"]):
+        table = ngspice.read_table(folder / ("%s_noise.dat" % run), ["frequency", "onoise_spectrum"])
+        axis.plot(table["frequency"] / 1e9, table["onoise_spectrum"] * 1e9,
+                  label="%.0f GHz codes" % (entry["target"] / 1e9))
+    axis.set_xscale("log")
+    axis.set_xlim(0.001, 10)
+    axis.set_ylim(bottom=0)
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("Output noise (nV/sqrt(Hz))")
+    axis.set_title("Differential output noise density, %s" % label, fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    save(figure, "noise.png")
 
 
 # ----------------------------------------------------------------------
@@ -244,6 +267,7 @@ def main(argv):
              (spec / "notch" / run, label, "notch.png" if corner == "typical" else "notch_%s.png" % corner))
             for corner, run, label in NOTCH_RUNS]
     jobs += [("bandwidth", bandwidth_plot, ([(label, spec / "bandwidth" / run) for run, label in BANDWIDTH_RUNS],)),
+             ("noise", noise_plot, (spec / "notch" / NOTCH_RUNS[0][1], NOTCH_RUNS[0][2])),
              ("amplitude", amplitude_plot, (DOC / "amplitude.csv",)),
              ("wake", wake_plot, (spec / "wake" / WAKE_RUN,)),
              ("channel eyes", channel_plot, (channel_run,)),
