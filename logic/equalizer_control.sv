@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------
-// equalizer_control.sv     Wake-up sequencer and offset trim search
+// equalizer_control.sv     Wake-up, trim and weight reading sequencer
 // ----------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -8,28 +8,40 @@ module equalizer_control #(
     // Set when a positive trim code raises v(out_p) - v(out_n). The trim
     // DAC sinks its larger current on the summer's in_p, which lowers
     // out_p, so a positive code lowers the output.
-    parameter bit TRIM_RAISES_OUTPUT = 1'b0
+    parameter bit TRIM_RAISES_OUTPUT = 1'b0,
+
+    // Weight reading, as benches/calibration_reading.py runs it. The
+    // settle is counted in five bits, so it must stay below 32 cycles.
+    parameter int PAIRS               = 16,
+    parameter int TEST_CODE           = 31,
+    parameter int STATE_SETTLE_CYCLES = 8
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       pd,
-    input  logic       cmp,
-    input  logic [5:0] tap_code0,
-    input  logic [5:0] tap_code1,
-    input  logic [5:0] tap_code2,
-    input  logic [5:0] tap_code3,
-    input  logic [5:0] tap_code4,
-    output logic [5:0] tap_dac0,
-    output logic [5:0] tap_dac1,
-    output logic [5:0] tap_dac2,
-    output logic [5:0] tap_dac3,
-    output logic [5:0] tap_dac4,
-    output logic [5:0] trim_dac,
-    output logic       cmp_swap,
-    output logic       cmp_clk,
-    output logic       pd_analog,
-    output logic       ready,
-    output logic [5:0] trim_code
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        pd,
+    input  logic        cmp,
+    input  logic [5:0]  tap_code0,
+    input  logic [5:0]  tap_code1,
+    input  logic [5:0]  tap_code2,
+    input  logic [5:0]  tap_code3,
+    input  logic [5:0]  tap_code4,
+    input  logic        cal_start,
+    input  logic [2:0]  cal_tap,
+    input  logic [3:0]  cal_state,
+    output logic [5:0]  tap_dac0,
+    output logic [5:0]  tap_dac1,
+    output logic [5:0]  tap_dac2,
+    output logic [5:0]  tap_dac3,
+    output logic [5:0]  tap_dac4,
+    output logic [5:0]  trim_dac,
+    output logic        cmp_swap,
+    output logic        cmp_clk,
+    output logic        pd_analog,
+    output logic        ready,
+    output logic [5:0]  trim_code,
+    output logic        cal_busy,
+    output logic [15:0] cal_result,
+    output logic [5:0]  test_dac
 );
 
     // ------------------------------------------------------------------
@@ -39,12 +51,21 @@ module equalizer_control #(
     localparam int SettleCycles = 30;
     localparam int LastPass     = 2;
 
+    // A reading sums 2 PAIRS searches of up to 31 steps in each of two
+    // phases, so its width leaves the most negative value unused, and
+    // that value marks a rejected start.
+    localparam int Taps        = 5;
+    localparam int States      = 11;
+    localparam int SearchBits  = $clog2(2 * PAIRS);
+    localparam int ResultBits  = $clog2(4 * PAIRS * 31 + 1) + 1;
+
     typedef enum logic [2:0] {
         SLEEP,
         SETTLE,
         SEARCH,
         FINAL,
-        DONE
+        DONE,
+        CAL_SETTLE
     } state_t;
 
     // ------------------------------------------------------------------
@@ -76,6 +97,31 @@ module equalizer_control #(
         magnitude = (value < 0) ? -value : value;
         magnitude = (magnitude + 8'sd1) >>> 1;
         return (value < 0) ? -magnitude : magnitude;
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Weight reading's states and phases
+    // ------------------------------------------------------------------
+
+    // state 0 is code 0, states 1 to 5 and 6 to 10 one magnitude bit of
+    // either sign, from the LSB
+    function automatic logic [5:0] state_code(input logic [3:0] state);
+        if (state == 4'd0)
+            return 6'd0;
+        if (state <= 4'd5)
+            return {1'b0, 5'b00001 << (state - 4'd1)};
+        return {1'b1, 5'b00001 << (state - 4'd6)};
+    endfunction
+
+    // Tap code and test code of the measure phase, then of the reference
+    // phase: a one-bit state is read against code 0 of its tap, and code 0
+    // against the test DAC held at zero.
+    function automatic logic [11:0] phase_codes(input logic [3:0] state, input logic reference);
+        logic [5:0] tap;
+        tap = state_code(state);
+        if (!reference)
+            return {tap, 6'(TEST_CODE)};
+        return {6'd0, (tap == 6'd0) ? 6'd0 : 6'(TEST_CODE)};
     endfunction
 
     // ------------------------------------------------------------------
@@ -122,7 +168,27 @@ module equalizer_control #(
     logic [5:0]  mean_code;
     logic [5:0]  final_code;
 
-    // A reading of 1 means the output sits above zero, whatever the swap.
+    // codes that the taps take when ready rises
+    logic [5:0]  loaded_code0;
+    logic [5:0]  loaded_code1;
+    logic [5:0]  loaded_code2;
+    logic [5:0]  loaded_code3;
+    logic [5:0]  loaded_code4;
+
+    // weight reading
+    logic                         start_seen;
+    logic                         start_rise;
+    logic [2:0]                   reading_tap;
+    logic [3:0]                   reading_state;
+    logic                         reference;
+    logic [SearchBits-1:0]        search_count;
+    logic signed [ResultBits-1:0] result;
+    logic signed [ResultBits-1:0] search_value;
+    logic [5:0]                   phase_tap;
+    logic [5:0]                   phase_test;
+    logic                         last_search;
+
+    // An answer of 1 means the output sits above zero, whatever the swap.
     assign side = cmp ^ cmp_swap;
 
     always_comb begin
@@ -137,28 +203,42 @@ module equalizer_control #(
     assign final_code = value_code(code_value(code)
                                    + half_rounded(code_value(second_code) - code_value(first_code)));
 
+    assign start_rise   = cal_start & ~start_seen;
+    assign search_value = ResultBits'(code_value(code));
+    assign last_search  = search_count == SearchBits'(2 * PAIRS - 1);
+    assign {phase_tap, phase_test} = phase_codes(reading_state, reference);
+
     always_ff @(posedge gated_clk or negedge clear_n) begin
         if (!clear_n) begin
-            state        <= SLEEP;
-            settle_count <= '0;
-            pass         <= '0;
-            bit_index    <= 3'd5;
-            step         <= '0;
-            code         <= '0;
-            first_code   <= '0;
-            second_code  <= '0;
-            start_side   <= 1'b0;
-            trim_dac     <= '0;
-            trim_code    <= '0;
-            cmp_swap     <= 1'b0;
-            cmp_clk      <= 1'b0;
-            ready        <= 1'b0;
-            tap_dac0     <= '0;
-            tap_dac1     <= '0;
-            tap_dac2     <= '0;
-            tap_dac3     <= '0;
-            tap_dac4     <= '0;
+            state         <= SLEEP;
+            settle_count  <= '0;
+            pass          <= '0;
+            bit_index     <= 3'd5;
+            step          <= '0;
+            code          <= '0;
+            first_code    <= '0;
+            second_code   <= '0;
+            start_side    <= 1'b0;
+            trim_dac      <= '0;
+            trim_code     <= '0;
+            cmp_swap      <= 1'b0;
+            cmp_clk       <= 1'b0;
+            ready         <= 1'b0;
+            loaded_code0  <= '0;
+            loaded_code1  <= '0;
+            loaded_code2  <= '0;
+            loaded_code3  <= '0;
+            loaded_code4  <= '0;
+            start_seen    <= 1'b0;
+            cal_busy      <= 1'b0;
+            reading_tap   <= '0;
+            reading_state <= '0;
+            reference     <= 1'b0;
+            search_count  <= '0;
+            result        <= '0;
         end else begin
+            start_seen <= cal_start;
+
             case (state)
                 SLEEP: begin
                     if (release_sync[1]) begin
@@ -204,6 +284,29 @@ module equalizer_control #(
                                 bit_index                <= bit_index - 3'd1;
                                 code[bit_index - 3'd1]     <= 1'b1;
                                 trim_dac[bit_index - 3'd1] <= 1'b1;
+                            end else if (cal_busy) begin
+                                // plus search less minus search, negated
+                                // in the reference phase
+                                if (search_count[0] ^ reference)
+                                    result <= result - search_value;
+                                else
+                                    result <= result + search_value;
+                                bit_index    <= 3'd5;
+                                code         <= '0;
+                                search_count <= last_search ? '0 : search_count + 1'b1;
+                                if (!last_search) begin
+                                    trim_dac <= '0;
+                                end else if (!reference) begin
+                                    state        <= CAL_SETTLE;
+                                    settle_count <= 5'd1;
+                                    reference    <= 1'b1;
+                                    trim_dac     <= '0;
+                                end else begin
+                                    state    <= DONE;
+                                    cal_busy <= 1'b0;
+                                    ready    <= 1'b1;
+                                    trim_dac <= trim_code;
+                                end
                             end else if (pass != 2'(LastPass)) begin
                                 pass      <= pass + 2'd1;
                                 bit_index <= 3'd5;
@@ -213,13 +316,13 @@ module equalizer_control #(
                                     first_code <= code;
                                     cmp_swap   <= 1'b1;
                                 end else begin
-                                    second_code <= code;
-                                    cmp_swap    <= 1'b0;
-                                    tap_dac0    <= tap_code0;
-                                    tap_dac1    <= tap_code1;
-                                    tap_dac2    <= tap_code2;
-                                    tap_dac3    <= tap_code3;
-                                    tap_dac4    <= tap_code4;
+                                    second_code  <= code;
+                                    cmp_swap     <= 1'b0;
+                                    loaded_code0 <= tap_code0;
+                                    loaded_code1 <= tap_code1;
+                                    loaded_code2 <= tap_code2;
+                                    loaded_code3 <= tap_code3;
+                                    loaded_code4 <= tap_code4;
                                 end
                             end else begin
                                 state     <= FINAL;
@@ -235,9 +338,53 @@ module equalizer_control #(
                     ready <= 1'b1;
                 end
 
+                DONE: begin
+                    if (start_rise && cal_tap < 3'(Taps) && cal_state < 4'(States)) begin
+                        state         <= CAL_SETTLE;
+                        settle_count  <= 5'd1;
+                        ready         <= 1'b0;
+                        cal_busy      <= 1'b1;
+                        reading_tap   <= cal_tap;
+                        reading_state <= cal_state;
+                        reference     <= 1'b0;
+                        search_count  <= '0;
+                        result        <= '0;
+                        bit_index     <= 3'd5;
+                        step          <= '0;
+                        code          <= '0;
+                        trim_dac      <= '0;
+                    end else if (start_rise) begin
+                        result <= {1'b1, {(ResultBits - 1){1'b0}}};
+                    end
+                end
+
+                CAL_SETTLE: begin
+                    settle_count <= settle_count + 5'd1;
+                    if (settle_count == 5'(STATE_SETTLE_CYCLES))
+                        state <= SEARCH;
+                end
+
                 default: ;
             endcase
         end
     end
+
+    // ------------------------------------------------------------------
+    // Tap and test DAC codes
+    // ------------------------------------------------------------------
+
+    // These are decoded from registers rather than registered, which saves
+    // 30 flip-flops of power-down leakage. Their inputs change only at the
+    // edges where the codes change.
+    assign tap_dac0 = !cal_busy ? loaded_code0 : (reading_tap == 3'd0) ? phase_tap : 6'd0;
+    assign tap_dac1 = !cal_busy ? loaded_code1 : (reading_tap == 3'd1) ? phase_tap : 6'd0;
+    assign tap_dac2 = !cal_busy ? loaded_code2 : (reading_tap == 3'd2) ? phase_tap : 6'd0;
+    assign tap_dac3 = !cal_busy ? loaded_code3 : (reading_tap == 3'd3) ? phase_tap : 6'd0;
+    assign tap_dac4 = !cal_busy ? loaded_code4 : (reading_tap == 3'd4) ? phase_tap : 6'd0;
+
+    // plus the test code in the settle and the even searches
+    assign test_dac = !cal_busy ? 6'd0 : {search_count[0] && phase_test != 6'd0, phase_test[4:0]};
+
+    assign cal_result = 16'(result);
 
 endmodule

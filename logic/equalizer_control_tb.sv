@@ -6,58 +6,86 @@
 
 module equalizer_control_tb;
 
-    localparam real ClockPeriod = 20.0;
-    localparam int  WakeCycles  = 87;
+    localparam real ClockPeriod   = 20.0;
+    localparam int  WakeCycles    = 87;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b1;
-    logic       pd = 1'b0;
-    logic       cmp = 1'b0;
+    // weight reading, as the logic's defaults
+    localparam int  Pairs         = 16;
+    localparam int  TestCode      = 31;
+    localparam int  SettleCycles  = 8;
+    localparam int  SearchCycles  = 18;
+    localparam int  PhaseCycles   = SettleCycles + 2 * Pairs * SearchCycles;
+    localparam int  ReadingCycles = 2 * PhaseCycles;
+    localparam int  Rejected      = -2048;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        pd = 1'b0;
+    logic        cmp = 1'b0;
     logic [4:0][5:0] tap_code;
     logic [4:0][5:0] tap_dac;
-    logic [5:0] trim_dac;
-    logic       cmp_swap;
-    logic       cmp_clk;
-    logic       pd_analog;
-    logic       ready;
-    logic [5:0] trim_code;
+    logic [5:0]  trim_dac;
+    logic        cmp_swap;
+    logic        cmp_clk;
+    logic        pd_analog;
+    logic        ready;
+    logic [5:0]  trim_code;
+    logic        cal_start = 1'b0;
+    logic [2:0]  cal_tap = '0;
+    logic [3:0]  cal_state = '0;
+    logic        cal_busy;
+    logic [15:0] cal_result;
+    logic [5:0]  test_dac;
 
     int failures = 0;
 
     always #(ClockPeriod / 2) clk = ~clk;
 
     equalizer_control dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .pd        (pd),
-        .cmp       (cmp),
-        .tap_code0 (tap_code[0]),
-        .tap_code1 (tap_code[1]),
-        .tap_code2 (tap_code[2]),
-        .tap_code3 (tap_code[3]),
-        .tap_code4 (tap_code[4]),
-        .tap_dac0  (tap_dac[0]),
-        .tap_dac1  (tap_dac[1]),
-        .tap_dac2  (tap_dac[2]),
-        .tap_dac3  (tap_dac[3]),
-        .tap_dac4  (tap_dac[4]),
-        .trim_dac  (trim_dac),
-        .cmp_swap  (cmp_swap),
-        .cmp_clk   (cmp_clk),
-        .pd_analog (pd_analog),
-        .ready     (ready),
-        .trim_code (trim_code)
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .pd         (pd),
+        .cmp        (cmp),
+        .tap_code0  (tap_code[0]),
+        .tap_code1  (tap_code[1]),
+        .tap_code2  (tap_code[2]),
+        .tap_code3  (tap_code[3]),
+        .tap_code4  (tap_code[4]),
+        .cal_start  (cal_start),
+        .cal_tap    (cal_tap),
+        .cal_state  (cal_state),
+        .tap_dac0   (tap_dac[0]),
+        .tap_dac1   (tap_dac[1]),
+        .tap_dac2   (tap_dac[2]),
+        .tap_dac3   (tap_dac[3]),
+        .tap_dac4   (tap_dac[4]),
+        .trim_dac   (trim_dac),
+        .cmp_swap   (cmp_swap),
+        .cmp_clk    (cmp_clk),
+        .pd_analog  (pd_analog),
+        .ready      (ready),
+        .trim_code  (trim_code),
+        .cal_busy   (cal_busy),
+        .cal_result (cal_result),
+        .test_dac   (test_dac)
     );
 
     // ------------------------------------------------------------------
     // Analog model, in trim steps
     // ------------------------------------------------------------------
 
-    // out = offset + load_offset (taps carrying codes) - trim, because a
-    // positive trim code lowers the output with the default parameter.
+    // out = offset + load_offset (taps carrying codes)
+    //       + (gain of each tap x its code + feed) x test / 31 - trim,
+    // because a positive trim code lowers the output with the default
+    // parameter. The comparator adds its offset and a noise draw.
     real offset;
     real load_offset;
     real comparator_offset;
+    real gain [5];
+    real feed;
+    real noise_sigma;
+    int  noise_seed = 17;
+    int  reference_seed;
 
     function automatic int code_value(input logic [5:0] code);
         return code[5] ? -int'(code[4:0]) : int'(code[4:0]);
@@ -73,20 +101,33 @@ module equalizer_control_tb;
         return tap_dac != '0;
     endfunction
 
-    function automatic real output_level(input int trim, input logic loaded);
-        return offset + (loaded ? load_offset : 0.0) - real'(trim);
+    function automatic real output_level(input int trim, input logic [4:0][5:0] codes, input int test);
+        real level;
+        level = offset + ((codes != '0) ? load_offset : 0.0) - real'(trim) + feed * test / 31.0;
+        for (int tap = 0; tap < 5; tap++)
+            level += gain[tap] * code_value(codes[tap]) * test / 31.0;
+        return level;
+    endfunction
+
+    // The comparator and the reference draw from seeds of their own.
+    function automatic real comparator_noise();
+        return noise_sigma * $dist_normal(noise_seed, 0, 10000) / 10000.0;
+    endfunction
+
+    function automatic real reference_noise();
+        return noise_sigma * $dist_normal(reference_seed, 0, 10000) / 10000.0;
     endfunction
 
     // Comparator resolves 5 ns after the strobe and holds until the next.
     always @(posedge cmp_clk) begin
         real sensed;
-        sensed = output_level(code_value(trim_dac), taps_loaded());
-        sensed = (cmp_swap ? -sensed : sensed) + comparator_offset;
+        sensed = output_level(code_value(trim_dac), tap_dac, code_value(test_dac));
+        sensed = (cmp_swap ? -sensed : sensed) + comparator_offset + comparator_noise();
         #5 cmp = (sensed > 0.0);
     end
 
     // ------------------------------------------------------------------
-    // Reference search
+    // Reference trim
     // ------------------------------------------------------------------
 
     // Linear form of one search: the sign from code 0, then the largest
@@ -95,17 +136,17 @@ module equalizer_control_tb;
         logic start;
         int sign;
         int magnitude;
-        start = reading(0, swap, loaded);
+        start = answer(0, swap, loaded);
         sign = start ? 1 : -1;
         magnitude = 0;
-        while (magnitude < 31 && reading(sign * (magnitude + 1), swap, loaded) == start)
+        while (magnitude < 31 && answer(sign * (magnitude + 1), swap, loaded) == start)
             magnitude++;
         return sign * magnitude;
     endfunction
 
-    function automatic logic reading(input int trim, input logic swap, input logic loaded);
+    function automatic logic answer(input int trim, input logic swap, input logic loaded);
         real sensed;
-        sensed = output_level(trim, loaded);
+        sensed = output_level(trim, loaded ? tap_code : '0, 0);
         sensed = (swap ? -sensed : sensed) + comparator_offset;
         return (sensed > 0.0) ^ swap;
     endfunction
@@ -114,6 +155,88 @@ module equalizer_control_tb;
         real half;
         half = value / 2.0;
         return (half >= 0.0) ? int'($floor(half + 0.5)) : -int'($floor(-half + 0.5));
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Reference weight reading
+    // ------------------------------------------------------------------
+
+    function automatic int state_value(input int state);
+        if (state == 0)
+            return 0;
+        return (state <= 5) ? (1 << (state - 1)) : -(1 << (state - 6));
+    endfunction
+
+    // The reading's sequence step by step, with the comparator's noise
+    // drawn from a copy of its seed in the order of the logic's strobes.
+    function automatic logic decide(input logic [4:0][5:0] codes, input int test, input int trim);
+        return output_level(trim, codes, test) + comparator_offset + reference_noise() > 0.0;
+    endfunction
+
+    function automatic int binary_search(input logic [4:0][5:0] codes, input int test);
+        int sign;
+        int magnitude;
+        int trial;
+        sign = decide(codes, test, 0) ? 1 : -1;
+        magnitude = 0;
+        for (int position = 4; position >= 0; position--) begin
+            trial = magnitude | (1 << position);
+            if (decide(codes, test, sign * trial) == (sign > 0))
+                magnitude = trial;
+        end
+        return sign * magnitude;
+    endfunction
+
+    function automatic logic [4:0][5:0] phase_codes(input int tap, input int code);
+        logic [4:0][5:0] codes;
+        codes = '0;
+        codes[tap] = value_code(code);
+        return codes;
+    endfunction
+
+    function automatic int phase_test(input int state, input int phase);
+        return (phase == 0 || state_value(state) != 0) ? TestCode : 0;
+    endfunction
+
+    function automatic int reference_reading(input int tap, input int state);
+        int total;
+        int plus;
+        int minus;
+        logic [4:0][5:0] codes;
+        total = 0;
+        for (int phase = 0; phase < 2; phase++) begin
+            codes = phase_codes(tap, (phase == 0) ? state_value(state) : 0);
+            for (int pair = 0; pair < Pairs; pair++) begin
+                plus = binary_search(codes, phase_test(state, phase));
+                minus = binary_search(codes, -phase_test(state, phase));
+                total += (phase == 0) ? plus - minus : minus - plus;
+            end
+        end
+        return total;
+    endfunction
+
+    // Closed form on a quiet comparator: every search truncates the
+    // output toward zero, within the full code.
+    function automatic int truncated(input real level);
+        int magnitude;
+        magnitude = (level > 0.0) ? int'($ceil(level)) - 1 : int'($floor(-level));
+        magnitude = (magnitude > 31) ? 31 : magnitude;
+        return (level > 0.0) ? magnitude : -magnitude;
+    endfunction
+
+    function automatic int quiet_reading(input int tap, input int state);
+        int total;
+        int test;
+        logic [4:0][5:0] codes;
+        total = 0;
+        for (int phase = 0; phase < 2; phase++) begin
+            codes = phase_codes(tap, (phase == 0) ? state_value(state) : 0);
+            test = phase_test(state, phase);
+            total += ((phase == 0) ? Pairs : -Pairs)
+                     * (truncated(output_level(0, codes, test) + comparator_offset)
+                        - truncated(output_level(0, codes, -test) + comparator_offset));
+        end
+        return total;
     endfunction
 
     // ------------------------------------------------------------------
@@ -128,8 +251,11 @@ module equalizer_control_tb;
     endtask
 
     // Watches one wake-up from the release of pd and checks every phase.
+    // A start pulse at start_cycle, or a start held high from start_cycle,
+    // must not begin a reading. With stay_on the logic is left ready.
     task automatic run_wake(input real base, input real loaded_offset, input real comparator,
-                            input logic [4:0][5:0] codes);
+                            input logic [4:0][5:0] codes, input int start_cycle = 0,
+                            input logic start_held = 1'b0, input logic stay_on = 1'b0);
         int first, second, third, expected;
         int cycles;
         int strobes [3];
@@ -139,6 +265,7 @@ module equalizer_control_tb;
         offset = base;
         load_offset = loaded_offset;
         comparator_offset = comparator;
+        noise_sigma = 0.0;
         tap_code = codes;
 
         first = reference_search(1'b0, 1'b0);
@@ -154,6 +281,10 @@ module equalizer_control_tb;
             @(posedge clk);
             #1;
             cycles++;
+            if (start_cycle != 0 && cycles == start_cycle)
+                cal_start = 1'b1;
+            else if (!start_held)
+                cal_start = 1'b0;
             if (cycles == 2)
                 check(pd_analog === 1'b0, "pd_analog low after two synchroniser cycles");
             if (cycles == 1)
@@ -172,6 +303,7 @@ module equalizer_control_tb;
                 else strobes[2]++;
                 check(cmp_swap == (cycles >= 50 && cycles < 68), "comparator swapped in the second search only");
             end
+            check(!cal_busy && test_dac == 6'd0, "no reading during the wake-up");
         end
 
         check(cycles == WakeCycles, $sformatf("ready after %0d cycles, expected %0d", cycles, WakeCycles));
@@ -183,19 +315,145 @@ module equalizer_control_tb;
         check(trim_dac == trim_code, "trim DAC carries the final code");
         check(tap_dac == tap_code, "tap DACs carry their codes at ready");
 
-        residue = output_level(code_value(trim_code), 1'b1);
+        residue = output_level(code_value(trim_code), tap_code, 0);
         if (offset + load_offset < 30.0 && offset + load_offset > -30.0)
             check(residue <= 2.5 && residue >= -2.5, $sformatf("residue %f steps", residue));
 
         $display("offset %6.2f load %6.2f comparator %6.2f: searches %3d %3d %3d, trim %3d, residue %6.2f",
                  base, loaded_offset, comparator, first, second, third, code_value(trim_code), residue);
 
-        repeat (3) @(posedge clk);
+        repeat (3) begin
+            @(posedge clk);
+            #1;
+            check(!cal_busy, "a start before ready is not remembered");
+        end
         check(ready && trim_dac == trim_code, "ready and trim held");
+        cal_start = 1'b0;
+        if (!stay_on)
+            power_down();
+    endtask
+
+    task automatic power_down();
+        @(negedge clk);
         pd = 1'b1;
         #1;
-        check(pd_analog && !ready && trim_dac == 6'd0 && !taps_loaded(), "pd returns the logic to power-down");
+        check(pd_analog && !ready && trim_dac == 6'd0 && !taps_loaded() && !cal_busy && test_dac == 6'd0,
+              "pd returns the logic to power-down");
         repeat (2) @(posedge clk);
+    endtask
+
+    // Runs one reading from a start pulse and checks every cycle of it.
+    task automatic run_reading(input int tap, input int state, input real sigma, input real tolerance = -1.0);
+        int expected;
+        int quiet;
+        int cycles;
+        int strobes;
+        int phase;
+        int local_cycle;
+        int test;
+        logic [4:0][5:0] held;
+        logic [4:0][5:0] codes;
+        logic [5:0] held_trim;
+        real mean;
+        real weight;
+
+        noise_sigma = sigma;
+        held = tap_dac;
+        held_trim = trim_code;
+        reference_seed = noise_seed;
+        expected = reference_reading(tap, state);
+        if (sigma == 0.0) begin
+            quiet = quiet_reading(tap, state);
+            check(quiet == expected, $sformatf("model: step by step %0d, closed form %0d", expected, quiet));
+        end
+
+        @(negedge clk);
+        cal_tap = 3'(tap);
+        cal_state = 4'(state);
+        cal_start = 1'b1;
+        @(posedge clk);
+        #1;
+        cal_start = 1'b0;
+        cycles = 0;
+        strobes = 0;
+        while (cal_busy && cycles < ReadingCycles + 5) begin
+            phase = (cycles < PhaseCycles) ? 0 : 1;
+            local_cycle = cycles - phase * PhaseCycles;
+            test = phase_test(state, phase);
+            if (local_cycle >= SettleCycles && ((local_cycle - SettleCycles) / SearchCycles) % 2 == 1)
+                test = -test;
+            codes = phase_codes(tap, (phase == 0) ? state_value(state) : 0);
+
+            check(!ready, "ready low while busy");
+            check(tap_dac == codes, $sformatf("cycle %0d: tap DACs %h, expected %h", cycles, tap_dac, codes));
+            check(test_dac == value_code(test), $sformatf("cycle %0d: test DAC %0d, expected %0d",
+                                                          cycles, code_value(test_dac), test));
+            check(!cmp_swap, "comparator unswapped");
+            if (local_cycle < SettleCycles)
+                check(trim_dac == 6'd0 && !cmp_clk, "trim at zero and no strobe while a phase settles");
+            if (cmp_clk)
+                strobes++;
+
+            if (cycles == 600 && tap == 1 && state == 2) begin
+                // a second start while busy is ignored
+                cal_tap = 3'd4;
+                cal_state = 4'd5;
+                cal_start = 1'b1;
+            end else
+                cal_start = 1'b0;
+
+            @(posedge clk);
+            #1;
+            cycles++;
+        end
+
+        check(cycles == ReadingCycles, $sformatf("reading took %0d cycles, expected %0d", cycles, ReadingCycles));
+        check(strobes == 2 * 2 * Pairs * 6, $sformatf("%0d strobes", strobes));
+        check(ready && !cal_busy, "ready again after the reading");
+        check($signed(cal_result) == expected,
+              $sformatf("tap %0d state %0d: result %0d, expected %0d", tap, state, $signed(cal_result), expected));
+        check(tap_dac == held, "taps back at the codes taken when ready rose");
+        check(trim_dac == held_trim && trim_code == held_trim, "trim DAC back at the trim code");
+        check(test_dac == 6'd0, "test DAC back at zero");
+
+        // A pair whose two searches straddle zero reads one step short in
+        // magnitude on average, because each search truncates.
+        mean = $signed(cal_result) / real'(Pairs);
+        weight = 2.0 * gain[tap] * state_value(state);
+        codes = phase_codes(tap, state_value(state));
+        if ((output_level(0, codes, TestCode) + comparator_offset > 0.0)
+            != (output_level(0, codes, -TestCode) + comparator_offset > 0.0))
+            weight -= (weight > 0.0) ? 1.0 : -1.0;
+        if (tolerance > 0.0)
+            check(mean - weight < tolerance && weight - mean < tolerance,
+                  $sformatf("mean %f steps, expected %f", mean, weight));
+        $display("reading tap %0d state %2d noise %4.2f: result %5d, %7.3f steps, expected about %7.3f",
+                 tap, state, sigma, $signed(cal_result), mean, weight);
+
+        repeat (3) begin
+            @(posedge clk);
+            #1;
+            check(!cal_busy && ready, "no reading follows");
+        end
+    endtask
+
+    // An out-of-range start leaves the taps alone and marks the result.
+    task automatic reject(input int tap, input int state);
+        logic [4:0][5:0] held;
+        held = tap_dac;
+        @(negedge clk);
+        cal_tap = 3'(tap);
+        cal_state = 4'(state);
+        cal_start = 1'b1;
+        repeat (3) begin
+            @(posedge clk);
+            #1;
+            cal_start = 1'b0;
+            check(!cal_busy && ready && tap_dac == held && test_dac == 6'd0,
+                  $sformatf("tap %0d state %0d rejected without a reading", tap, state));
+        end
+        check($signed(cal_result) == Rejected,
+              $sformatf("tap %0d state %0d: result %0d, expected %0d", tap, state, $signed(cal_result), Rejected));
     endtask
 
     // ------------------------------------------------------------------
@@ -210,6 +468,9 @@ module equalizer_control_tb;
         offset = 0.0;
         load_offset = 0.0;
         comparator_offset = 0.0;
+        gain = '{0.0, 0.0, 0.0, 0.0, 0.0};
+        feed = 0.0;
+        noise_sigma = 0.0;
 
         // reset with pd high, then reset released
         #5;
@@ -217,6 +478,7 @@ module equalizer_control_tb;
         pd = 1'b1;
         #30;
         check(pd_analog === 1'b1 && ready === 1'b0 && trim_dac === 6'd0, "outputs at reset");
+        check(cal_busy === 1'b0 && cal_result === 16'd0 && test_dac === 6'd0, "reading outputs at reset");
         rst_n = 1'b1;
         repeat (3) @(posedge clk);
 
@@ -262,6 +524,87 @@ module equalizer_control_tb;
         pd = 1'b1;
         repeat (2) @(posedge clk);
         run_wake(-3.8, 0.9, -0.7, codes_a);
+
+        // --------------------------------------------------------------
+        // Weight readings
+        // --------------------------------------------------------------
+
+        gain = '{0.9, -0.7, 0.55, 1.2, -0.35};
+        feed = 0.29;
+
+        // start pulses before ready, and a start held high through it
+        run_wake(2.3, 0.41, 0.17, codes_a, 40);
+        run_wake(2.3, 0.41, 0.17, codes_a, 10, 1'b1);
+        run_wake(2.3, 0.41, 0.17, codes_a, 86, 1'b0, 1'b1);
+        check($signed(cal_result) == 0, "no result before a reading");
+
+        // every tap, both signs, a state that straddles zero, and a start
+        // while busy; a change of tap_code after ready is not loaded
+        tap_code = codes_b;
+        run_reading(0,  5, 0.0);
+        run_reading(0, 10, 0.0);
+        run_reading(1,  2, 0.0);
+        run_reading(1,  8, 0.0);
+        run_reading(2,  1, 0.0);
+        run_reading(2,  9, 0.0);
+        run_reading(3,  4, 0.0);
+        run_reading(3,  6, 0.0);
+        run_reading(4,  3, 0.0);
+        run_reading(4,  7, 0.0);
+        run_reading(2,  0, 0.0);
+
+        // out-of-range tap or state, then a good reading again
+        reject(5, 3);
+        reject(7, 0);
+        reject(2, 11);
+        reject(0, 15);
+        run_reading(3, 5, 0.0);
+
+        // dithered by the comparator's noise, against the model's weight
+        // within about three standard deviations of 16 pairs
+        run_reading(0,  5, 0.6, 1.0);
+        run_reading(0, 10, 0.6, 1.0);
+        run_reading(4,  2, 0.6, 1.0);
+        run_reading(2,  0, 0.6, 1.0);
+        power_down();
+
+        // pd in mid-reading, then a wake-up and a reading again
+        run_wake(-4.1, 1.3, -0.37, codes_b, 0, 1'b0, 1'b1);
+        noise_sigma = 0.0;
+        @(negedge clk);
+        cal_tap = 3'd3;
+        cal_state = 4'd9;
+        cal_start = 1'b1;
+        repeat (700) @(posedge clk);
+        cal_start = 1'b0;
+        #3;
+        check(cal_busy && !ready && tap_dac[3] == 6'd0 && test_dac != 6'd0, "reference phase under way");
+        pd = 1'b1;
+        #0.5;
+        check(pd_analog && !cal_busy && !ready && tap_dac == '0 && test_dac == 6'd0 && trim_dac == 6'd0
+              && cal_result == 16'd0 && !cmp_clk, "pd aborts the reading without a clock edge");
+        repeat (2) @(posedge clk);
+        run_wake(-4.1, 1.3, -0.37, codes_a, 0, 1'b0, 1'b1);
+        run_reading(3, 9, 0.0);
+
+        // reset in mid-reading
+        @(negedge clk);
+        cal_tap = 3'd1;
+        cal_state = 4'd4;
+        cal_start = 1'b1;
+        repeat (100) @(posedge clk);
+        cal_start = 1'b0;
+        #3;
+        rst_n = 1'b0;
+        #1;
+        check(pd_analog && !cal_busy && tap_dac == '0 && test_dac == 6'd0 && cal_result == 16'd0,
+              "reset aborts the reading");
+        rst_n = 1'b1;
+        pd = 1'b1;
+        repeat (2) @(posedge clk);
+        run_wake(-4.1, 1.3, -0.37, codes_b, 0, 1'b0, 1'b1);
+        run_reading(1, 4, 0.0);
+        power_down();
 
         $display("failures = %0d", failures);
         $finish;

@@ -18,6 +18,10 @@ module reset_tb;
     logic       pd_analog;
     logic       ready;
     logic [5:0] trim_code;
+    logic       cal_start = 1'b0;
+    logic       cal_busy;
+    logic [15:0] cal_result;
+    logic [5:0] test_dac;
 
     int unknowns = 0;
 
@@ -43,15 +47,22 @@ module reset_tb;
         .cmp_clk   (cmp_clk),
         .pd_analog (pd_analog),
         .ready     (ready),
-        .trim_code (trim_code)
+        .trim_code (trim_code),
+        .cal_start (cal_start),
+        .cal_tap   (3'd2),
+        .cal_state (4'd7),
+        .cal_busy  (cal_busy),
+        .cal_result(cal_result),
+        .test_dac  (test_dac)
     );
 
     // Every output bit is counted once for each sample that holds an X or Z.
     task automatic sample(input string when);
-        logic [51:0] outputs;
+        logic [74:0] outputs;
         int count;
         outputs = {tap_dac[0], tap_dac[1], tap_dac[2], tap_dac[3], tap_dac[4],
-                   trim_dac, trim_code, cmp_swap, cmp_clk, pd_analog, ready};
+                   trim_dac, trim_code, cmp_swap, cmp_clk, pd_analog, ready,
+                   cal_busy, cal_result, test_dac};
         count = 0;
         foreach (outputs[k]) if ($isunknown(outputs[k])) count++;
         if (count != 0) $display("%0d unknown output bits %s", count, when);
@@ -72,6 +83,11 @@ module reset_tb;
         #1 sample("after pd release");
         repeat (100) @(posedge clk);
         #1 sample("after the sequence");
+        cal_start = 1'b1;
+        repeat (100) @(posedge clk);
+        #1 sample("during a reading");
+        repeat (1100) @(posedge clk);
+        #1 sample("after a reading");
         $display("reset_unknowns = %0d", unknowns);
         $finish;
     end
