@@ -42,7 +42,10 @@ def logic_levels(codes):
 
 
 def logic(pd_level, comparator):
-    """The logic's gates with their clock, reset and pd, codes held."""
+    """The logic's gates with their clock, reset and pd, codes held.
+
+    The calibration's start, tap and state are held low.
+    """
     return """
 * logic inputs: 50 MHz clock through 100 ohm, reset released
 vclk  clk_src 0 pulse(0 {{vdig}} 10n 100p 100p 9.9n 20n)
@@ -54,10 +57,13 @@ vlo   lo 0 dc 0
 
 xlogic clk rst_n pd {comparator}
 + {codes}
++ lo lo lo lo lo lo lo lo
 + c0_5 c0_4 c0_3 c0_2 c0_1 c0_0 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
 + c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
 + c4_5 c4_4 c4_3 c4_2 c4_1 c4_0 t_5 t_4 t_3 t_2 t_1 t_0
-+ swap strobe pd_analog ready k_5 k_4 k_3 k_2 k_1 k_0 vdig 0 equalizer_control
++ swap strobe pd_analog ready k_5 k_4 k_3 k_2 k_1 k_0
++ busy r_15 r_14 r_13 r_12 r_11 r_10 r_9 r_8 r_7 r_6 r_5 r_4 r_3 r_2 r_1 r_0
++ s_5 s_4 s_3 s_2 s_1 s_0 vdig 0 equalizer_control
 """.format(pd=pd_level, comparator=comparator, codes=logic_levels(notch_codes()))
 
 

@@ -26,11 +26,11 @@ set_timing_derate -late  1.05
 # Half the period is assumed to lie outside the logic at every port. The
 # comparator is assumed to answer between 2 ns and 10 ns after the edge
 # that strobes it, through its level shifter and latch. The customer's tap
-# codes, pd and rst_n are assumed to come from logic on the same 50 MHz
-# clock that may change them right at its edge. Each output's level
-# shifter and DAC switch take the other half of the period.
+# codes, calibration commands, pd and rst_n are assumed to come from logic
+# on the same 50 MHz clock that may change them right at its edge. Each
+# output's level shifter and DAC switch take the other half of the period.
 set comparator [get_ports cmp]
-set customer   [get_ports {tap_code* pd rst_n}]
+set customer   [get_ports {tap_code* cal_start cal_tap* cal_state* pd rst_n}]
 
 # Drivers, and the level shifters' pins with their wiring (20 fF)
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]

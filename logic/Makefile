@@ -18,12 +18,16 @@ VVP        := vvp -n
 # Port order of the gate netlist, buses most significant bit first
 # ----------------------------------------------------------------------
 
-bits = $(foreach b,5 4 3 2 1 0,$(1)_$(b))
+bits = $(foreach b,$(2),$(1)_$(b))
+code = $(call bits,$(1),5 4 3 2 1 0)
 PORTS      := clk rst_n pd cmp \
-         $(foreach t,0 1 2 3 4,$(call bits,tap_code$(t))) \
-         $(foreach t,0 1 2 3 4,$(call bits,tap_dac$(t))) \
-         $(call bits,trim_dac) cmp_swap cmp_clk pd_analog ready \
-         $(call bits,trim_code) VDD VSS
+         $(foreach t,0 1 2 3 4,$(call code,tap_code$(t))) \
+         cal_start $(call bits,cal_tap,2 1 0) $(call bits,cal_state,3 2 1 0) \
+         $(foreach t,0 1 2 3 4,$(call code,tap_dac$(t))) \
+         $(call code,trim_dac) cmp_swap cmp_clk pd_analog ready \
+         $(call code,trim_code) cal_busy \
+         $(call bits,cal_result,15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0) \
+         $(call code,test_dac) VDD VSS
 
 # ----------------------------------------------------------------------
 # Targets
@@ -59,6 +63,9 @@ $(BUILD)/$(TOP).vvp: $(TOP).sv $(CELL_V)
 # Synthesis onto the kit's cells
 # ----------------------------------------------------------------------
 
+# Outputs that share a net (the sign extension of cal_result) get a buffer
+# each, because write_spice would join them by 0 V sources, which the
+# netlist below keeps out.
 $(BUILD)/$(TOP)_gates.v: $(TOP).sv | $(BUILD)
 	yosys -q -l $(BUILD)/yosys.log -p " \
 	    read_liberty -lib $(CELL_LIB); \
@@ -69,6 +76,7 @@ $(BUILD)/$(TOP)_gates.v: $(TOP).sv | $(BUILD)
 	    abc -liberty $(CELL_LIB); \
 	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
 	    opt_clean -purge; \
+	    insbuf -buf sg13g2_buf_1 A X; \
 	    tee -o $(BUILD)/$(TOP)_area.txt stat -liberty $(CELL_LIB); \
 	    write_verilog -noattr $@"
 
@@ -86,6 +94,8 @@ $(BUILD)/cells_blackbox.v: $(CELL_SPICE) | $(BUILD)
 $(BUILD)/$(TOP).spice: $(BUILD)/cells_blackbox.v $(BUILD)/$(TOP)_gates.v
 	yosys -q -p "read_verilog $^; hierarchy -top $(TOP); \
 	    write_spice -big_endian -neg VSS -pos VDD -top $(TOP) $(BUILD)/$(TOP)_flat.spice"
+	@awk 'NF && $$1 !~ /^[X*]/ { print FILENAME ": not a cell: " $$0; bad = 1 } END { exit bad }' \
+	    $(BUILD)/$(TOP)_flat.spice
 	{ echo "* $(TOP) gate netlist on sg13g2_stdcell"; \
 	  echo ".subckt $(TOP) $(PORTS)"; \
 	  sed -n -e 's/\.\([0-9][0-9]*\)/_\1/g' \

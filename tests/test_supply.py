@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from benches import supply
 from benches.supply import current_figures, largest_vbe
 from benches.measure import MeasureError
 
@@ -46,3 +47,23 @@ def test_short_run_fails():
     table = {"time": TIME[:1], "i_vcc": TIME[:1], "i_vdig": TIME[:1], "i_logic": TIME[:1]}
     with pytest.raises(MeasureError):
         current_figures([table, table], "power", 3.3, 1.2)
+
+
+def test_logic_instance_follows_the_gate_netlist():
+    assert supply.GATES.is_file(), "%s is missing; run make first" % supply.GATES
+    header = next(line for line in supply.GATES.read_text().splitlines() if line.startswith(".subckt"))
+    ports = header.split()[2:]
+    lines = supply.logic("0", "lo").splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith("xlogic"))
+    words = lines[start].split()[1:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    assert words[-1] == "equalizer_control"
+    nodes = dict(zip(ports, words[:-1]))
+    assert len(words) - 1 == len(ports)
+    assert all(nodes[port] == "lo" for port in ports if port.startswith("cal_") and port != "cal_busy"
+               and not port.startswith("cal_result"))
+    assert [nodes["test_dac_%d" % bit] for bit in range(5, -1, -1)] == ["s_%d" % bit for bit in range(5, -1, -1)]
+    assert (nodes["clk"], nodes["cmp_clk"], nodes["VDD"], nodes["VSS"]) == ("clk", "strobe", "vdig", "0")

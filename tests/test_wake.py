@@ -42,3 +42,40 @@ def test_a_stopped_run_still_fails(tmp_path, monkeypatch):
         ngspice.run("deck\n", tmp_path, "wake_0", tolerated=wake.TIME_REVERSAL)
     Result.stdout = "Error: time reversal (1e-9->0.9e-9) in Icarus Shim VPI!\nready = 1\n"
     assert "ready" in ngspice.run("deck\n", tmp_path, "wake_0", tolerated=wake.TIME_REVERSAL)
+
+
+def port_bits(source):
+    """Input and output bit names of the logic, buses most significant bit first."""
+    bits = {"input": [], "output": []}
+    for direction, high, name in re.findall(r"^\s*(input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)",
+                                             source, re.MULTILINE):
+        bits[direction] += [name] if not high else ["%s_%d" % (name, b) for b in range(int(high), -1, -1)]
+    return bits["input"], bits["output"]
+
+
+def cosim_vectors(deck):
+    match = re.search(r"^alogic \[([^\]]*)\]\s*\+?\s*\[([^\]]*)\] logic$", deck, re.MULTILINE)
+    assert match, "wake deck has no alogic instance"
+    return [group.replace("+", " ").split() for group in match.groups()]
+
+
+def test_cosim_vectors_follow_the_logic_ports():
+    inputs, outputs = port_bits((wake.ROOT / "logic" / "equalizer_control.sv").read_text())
+    assert len(inputs) == 42 and len(outputs) == 69
+    deck = wake.DECK.read_text()
+    digital_in, digital_out = cosim_vectors(deck)
+    assert len(digital_in) == len(inputs)
+    assert len(digital_out) == len(outputs)
+    test_bits = [digital_out[outputs.index("test_dac_%d" % b)] for b in range(5, -1, -1)]
+    assert re.search(r"^atest \[%s\] \[s_5 s_4 s_3 s_2 s_1 s_0\] to_analog$" % " ".join(test_bits), deck, re.MULTILINE)
+    assert re.search(r"^acal \[(lo ){7}lo\]\n\+ \[%s\] to_logic$" % " ".join(digital_in[-8:]), deck, re.MULTILINE)
+
+
+def test_port_bits_read_buses_and_order():
+    source = "    input  logic       clk,\n    input  logic [2:0]  cal_tap,\n    output logic [1:0] q\n"
+    assert port_bits(source) == (["clk", "cal_tap_2", "cal_tap_1", "cal_tap_0"], ["q_1", "q_0"])
+
+
+def test_a_deck_without_the_logic_fails():
+    with pytest.raises(AssertionError):
+        cosim_vectors("alogic [a b] logic\n")

@@ -24,6 +24,7 @@ module trim_replay_tb;
     equalizer_control dut (
         .clk(clk), .rst_n(rst_n), .pd(pd), .cmp(cmp),
         .tap_code0(6'b011111), .tap_code1(6'd0), .tap_code2(6'd0), .tap_code3(6'd0), .tap_code4(6'd0),
+        .cal_start(1'b0), .cal_tap(3'd0), .cal_state(4'd0),
         .tap_dac0(tap_dac0), .tap_dac1(tap_dac1), .tap_dac2(tap_dac2), .tap_dac3(tap_dac3),
         .tap_dac4(tap_dac4), .trim_dac(trim_dac), .cmp_swap(cmp_swap), .cmp_clk(cmp_clk),
         .pd_analog(pd_analog), .ready(ready), .trim_code(trim_code));
