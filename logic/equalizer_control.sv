@@ -51,13 +51,14 @@ module equalizer_control #(
     localparam int SettleCycles = 30;
     localparam int LastPass     = 2;
 
-    // A reading sums 2 PAIRS searches of up to 31 steps in each of two
-    // phases, so its width leaves the most negative value unused, and
-    // that value marks a rejected start.
-    localparam int Taps        = 5;
-    localparam int States      = 11;
-    localparam int SearchBits  = $clog2(2 * PAIRS);
-    localparam int ResultBits  = $clog2(4 * PAIRS * 31 + 1) + 1;
+    // weight reading
+    localparam int Taps       = 5;
+    localparam int States     = 11;
+    localparam int SearchBits = $clog2(2 * PAIRS);
+
+    // Four PAIRS searches of up to 31 steps never reach the most negative
+    // value of this width, which therefore marks a rejected start.
+    localparam int ResultBits = $clog2(4 * PAIRS * 31 + 1) + 1;
 
     typedef enum logic [2:0] {
         SLEEP,
@@ -103,8 +104,7 @@ module equalizer_control #(
     // Weight reading's states and phases
     // ------------------------------------------------------------------
 
-    // state 0 is code 0, states 1 to 5 and 6 to 10 one magnitude bit of
-    // either sign, from the LSB
+    // one magnitude bit alone, positive for states 1 to 5, negative for 6 to 10
     function automatic logic [5:0] state_code(input logic [3:0] state);
         if (state == 4'd0)
             return 6'd0;
@@ -113,9 +113,8 @@ module equalizer_control #(
         return {1'b1, 5'b00001 << (state - 4'd6)};
     endfunction
 
-    // Tap code and test code of the measure phase, then of the reference
-    // phase: a one-bit state is read against code 0 of its tap, and code 0
-    // against the test DAC held at zero.
+    // Tap code and test code of a phase. A one-bit state is read against
+    // code 0 of its tap, and code 0 against the test DAC held at zero.
     function automatic logic [11:0] phase_codes(input logic [3:0] state, input logic reference);
         logic [5:0] tap;
         tap = state_code(state);
@@ -168,7 +167,7 @@ module equalizer_control #(
     logic [5:0]  mean_code;
     logic [5:0]  final_code;
 
-    // codes that the taps take when ready rises
+    // tap codes, loaded for the third search
     logic [5:0]  loaded_code0;
     logic [5:0]  loaded_code1;
     logic [5:0]  loaded_code2;
