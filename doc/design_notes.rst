@@ -623,3 +623,38 @@ bench.
    no operating point. About 600 operating points remain in a run, each
    taking 400 to 900 Newton iterations through gmin stepping on the kit's
    devices, and the locked rows fix the runs.
+
+10 Calibration mode of the logic
+================================
+
+10.1 Outputs joined by 0 V sources
+   The sign extension of cal_result and the equal magnitude bits of
+   test_dac share nets, and Yosys's write_spice joined them by 0 V
+   sources, which the gate netlist's filter dropped, so cal_result_15 to
+   cal_result_12 and test_dac_4 to test_dac_1 floated. A buffer now drives
+   each such output (``insbuf`` after the last ``opt_clean``), and the
+   build fails on any line of the flat netlist that is not a cell. Run
+   before ``opt_clean``, ``insbuf`` added 316 buffers instead of 8.
+
+10.2 Power-down leakage of the added logic
+   The reading adds 29 flip-flops, and the gate netlist grew from 8575 to
+   12613 um2 of cell area. Power-down current at fast rose from
+   6.96 uA to 8.66 uA, all of it on vdig, against the specification's
+   10 uA (``signoff sim signoff/equalizer.toml powerdown --corner fast`` on
+   the gate netlist of commit 3beb0a0). Registered tap and test DAC codes
+   would have needed 30 more flip-flops to keep the loaded codes, so
+   those outputs are decoded instead.
+
+10.3 Dithered reading checked against the weight alone
+   The logic bench first checked a dithered reading of tap 0 at -16
+   against twice the model's weight within 1.5 steps, and missed by
+   0.24 step. When the searches of a pair lie either side of zero, each
+   truncates toward zero and the pair reads about one step short in
+   magnitude. The check now takes that step off, and holds the mean within
+   1.0 step.
+
+10.4 Function arguments in Icarus
+   Icarus rejects inout arguments of functions and ``$value$plusargs``
+   into array elements. The comparator model and the bench's reference
+   reading draw their noise through two functions, each with its own seed,
+   and the replay bench reads each gain into a scalar first.
