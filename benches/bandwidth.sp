@@ -18,7 +18,7 @@ vsrc_n src_n 0 dc {vdd-0.3} ac 0.5 180
 rsrc_p src_p in_p 50
 rsrc_n src_n in_n 50
 
-* tap 4 at +31, taps 0 to 3 and trim at 0
+* tap 4 at +31, taps 0 to 3, trim and test at 0
 vc0 c0 0 dc 0
 vc4 c4_on 0 dc {vdig}
 vpd pd 0 dc 0
@@ -29,6 +29,7 @@ xcore in_p in_n out_p out_n iref pd
 + c0 c0 c0 c0 c0 c0
 + c0 c0 c0 c0 c0 c0
 + c0 c4_on c4_on c4_on c4_on c4_on
++ c0 c0 c0 c0 c0 c0
 + c0 c0 c0 c0 c0 c0
 + c0 c0 cmp_q vcc vdig 0 equalizer_core
 vload  vload 0 {vdd}

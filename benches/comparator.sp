@@ -18,7 +18,7 @@ vpd    pd    0 0
 * Outputs that feed other blocks in the core sink into vss here.
 xbias iref pd pdh pdhb 0 0 0 0 0
 + 0 0 0 0 0
-+ 0 0 0 0 0 0 0 ib_cmp
++ 0 0 0 0 0 0 0 ib_cmp 0
 + vcc vdig 0 bias
 
 * ----------------------------------------------------------------------

@@ -5,6 +5,7 @@
 from model.fit import TAPS, code_bits
 
 TAP_NAMES = ["c%d" % k for k in range(TAPS)]
+CODE_BUSES = TAP_NAMES + ["t", "s"]
 
 SUPPLIES = """
 * supplies and bench reference
@@ -67,12 +68,13 @@ def code_ports(prefix):
     return " ".join("%s_%d" % (prefix, bit) for bit in range(5, -1, -1))
 
 
-def core(codes, trim=0, pd="0", swap="0", strobe="0"):
+def core(codes, trim=0, pd="0", swap="0", strobe="0", test=0):
     """Whole core with held codes, its output on the limiting-amplifier load."""
     text = "\n* codes held at logic levels\n"
     for name, code in zip(TAP_NAMES, codes):
         text += code_sources(name, code)
     text += code_sources("t", trim)
+    text += code_sources("s", test)
     text += """
 * controls, each through 1 kohm
 vpd    pd_src     0 dc {pd}
@@ -88,5 +90,5 @@ xcore in_p in_n out_p out_n iref pd
 vload vload 0 {{vdd}}
 xload out_p out_n vload 0 limamp_load
 """.format(pd=pd, swap=swap, strobe=strobe, ohms=CONTROL_OHMS,
-           ports="\n+ ".join(code_ports(name) for name in TAP_NAMES + ["t"]))
+           ports="\n+ ".join(code_ports(name) for name in CODE_BUSES))
     return text

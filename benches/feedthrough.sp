@@ -24,7 +24,7 @@ Vlow   low   0 0
 
 Xbias iref pd pdh pdhb ib_buf ib_st1 ib_st2 ib_st3 ib_st4
 + ib_tap0 ib_tap1 ib_tap2 ib_tap3 ib_tap4
-+ ib_dac0 ib_dac1 ib_dac2 ib_dac3 ib_dac4 ib_trim ib_sum ib_cmp vcc vdig 0 bias
++ ib_dac0 ib_dac1 ib_dac2 ib_dac3 ib_dac4 ib_trim ib_sum ib_cmp ib_test vcc vdig 0 bias
 
 * outputs whose blocks are absent land on their own diode loads
 Xnbuf ib_buf ib_buf 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
@@ -33,6 +33,7 @@ Xnst2 ib_st2 ib_st2 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u p
 Xnst3 ib_st3 ib_st3 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
 Xnst4 ib_st4 ib_st4 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
 Xncmp ib_cmp ib_cmp 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
+Xntst ib_test ib_test 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
 
 Xtrim sum_p sum_n low low low low low low ib_trim pdh pdhb vcc vdig 0 current_dac
 Xsum  sum_p sum_n out_p out_n ib_sum pdh pdhb vcc 0 summer

@@ -38,7 +38,7 @@ CASCODES = ("xmcasc_p", "xmcasc_n")
 MOS_DEVICE = "nsg13_hv_nmos"
 
 CORE_PORTS = ("in_p in_n out_p out_n iref pd " + " ".join(
-    deck.code_ports(name) for name in deck.TAP_NAMES + ["t"]) + " swap strobe cmp_q vcc vdig 0").split()
+    deck.code_ports(name) for name in deck.CODE_BUSES) + " swap strobe cmp_q vcc vdig 0").split()
 
 
 def notch_codes():

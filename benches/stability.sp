@@ -17,7 +17,7 @@ vlo     lo    0 0
 
 xbias   iref pd pdh pdhb ib_buf ib_st1 ib_st2 ib_st3 ib_st4
 +       ib_tap0 ib_tap1 ib_tap2 ib_tap3 ib_tap4
-+       ib_dac0 ib_dac1 ib_dac2 ib_dac3 ib_dac4 ib_trim ib_sum ib_cmp vcc vdig 0 bias
++       ib_dac0 ib_dac1 ib_dac2 ib_dac3 ib_dac4 ib_trim ib_sum ib_cmp ib_test vcc vdig 0 bias
 
 * ----------------------------------------------------------------------
 * Quiet source, 50 ohm a side
@@ -158,6 +158,7 @@ xdac3   ctl3_p ctl3_n lo lo lo lo lo lo ib_dac3 pdh pdhb vcc vdig 0 current_dac
 xdac4   ctl4_p ctl4_n lo lo lo lo lo lo ib_dac4 pdh pdhb vcc vdig 0 current_dac
 xsum    sum_p sum_n out_p out_n ib_sum pdh pdhb vcc 0 summer
 xtrim   sum_p sum_n lo lo lo lo lo lo ib_trim pdh pdhb vcc vdig 0 current_dac
+xtest   tap0_n tap0_p lo lo lo lo lo lo ib_test pdh pdhb vcc vdig 0 current_dac
 vload   vload 0 {vdd}
 xload   out_p out_n vload 0 limamp_load
 

@@ -70,10 +70,11 @@ xcore in_p in_n out_p out_n iref pd_analog
 + c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
 + c4_5 c4_4 c4_3 c4_2 c4_1 c4_0
 + t_5 t_4 t_3 t_2 t_1 t_0
++ s_5 s_4 s_3 s_2 s_1 s_0
 + swap strobe cmp_q vcc vdig 0 equalizer_core
 vload vload 0 {vdd}
 xload out_p out_n vload 0 limamp_load
-"""
+""" + deck.code_sources("s", 0)
 
 
 def logic_alone():

@@ -4,7 +4,7 @@
 
 .subckt bias iref pd pdh pdhb ib_buf ib_st1 ib_st2 ib_st3 ib_st4
 + ib_tap0 ib_tap1 ib_tap2 ib_tap3 ib_tap4 ib_dac0 ib_dac1 ib_dac2 ib_dac3 ib_dac4
-+ ib_trim ib_sum ib_cmp vcc vdig vss
++ ib_trim ib_sum ib_cmp ib_test vcc vdig vss
 
 * ----------------------------------------------------------------------
 * Power-down level shifter
@@ -39,7 +39,7 @@ xref_shunt iref  pdh   vss vss sg13_hv_nmos w=2u  l=0.45u as=0.68p ad=0.68p ps=4
 xpgate_off pgate pdhb  vcc vcc sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ holds every output device off
 
 * ----------------------------------------------------------------------
-* Outputs, 100 uA each, ib_trim 500 uA
+* Outputs, 100 uA each, ib_trim 500 uA, ib_test 80 uA
 * ----------------------------------------------------------------------
 
 xout_buf   ib_buf  pgate vcc vcc sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.7u pd=80.7u   $ copy of xpdiode
@@ -60,5 +60,6 @@ xout_dac4  ib_dac4 pgate vcc vcc sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80
 xout_trim  ib_trim pgate vcc vcc sg13_hv_pmos w=40u l=2u m=5 as=13.6p ad=13.6p ps=80.7u pd=80.7u $ five copies, 500 uA for 1.56 mV trim steps
 xout_sum   ib_sum  pgate vcc vcc sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.7u pd=80.7u   $ copy of xpdiode
 xout_cmp   ib_cmp  pgate vcc vcc sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.7u pd=80.7u   $ copy of xpdiode
+xout_test  ib_test pgate vcc vcc sg13_hv_pmos w=32u l=2u as=10.9p ad=10.9p ps=64.7u pd=64.7u   $ 0.8 of a copy, test step near the rated swing
 
 .ends bias

@@ -3,6 +3,8 @@
 * ----------------------------------------------------------------------
 *
 * Code buses are sign first: c0_5 is the sign of tap 0, c0_0 its LSB.
+* A positive test code (s_*) raises v(tap0_p) - v(tap0_n), as a positive
+* input at the pins does.
 * Wire capacitances are estimates for the schematic until the blocks are
 * drawn. The summing bus and output carry theirs inside the summer.
 
@@ -13,6 +15,7 @@
 + c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
 + c4_5 c4_4 c4_3 c4_2 c4_1 c4_0
 + t_5 t_4 t_3 t_2 t_1 t_0
++ s_5 s_4 s_3 s_2 s_1 s_0
 + cmp_swap cmp_clk cmp_q vcc vdig vss
 
 * ----------------------------------------------------------------------
@@ -21,7 +24,7 @@
 
 xbias iref pd_analog pdh pdhb ib_buf ib_st1 ib_st2 ib_st3 ib_st4
 + ib_tap0 ib_tap1 ib_tap2 ib_tap3 ib_tap4
-+ ib_dac0 ib_dac1 ib_dac2 ib_dac3 ib_dac4 ib_trim ib_sum ib_cmp
++ ib_dac0 ib_dac1 ib_dac2 ib_dac3 ib_dac4 ib_trim ib_sum ib_cmp ib_test
 + vcc vdig vss bias
 
 * ----------------------------------------------------------------------
@@ -44,6 +47,22 @@ cw_t3p tap3_p vss 10f
 cw_t3n tap3_n vss 10f
 cw_t4p tap4_p vss 10f
 cw_t4n tap4_n vss 10f
+
+* ----------------------------------------------------------------------
+* Test DAC on the buffer's loads
+* ----------------------------------------------------------------------
+
+* Its out_p sinks from tap0_n, so a positive code raises tap 0. At 80 uA
+* and code 31 it moves tap 0 by about 59 mV against the buffer's 380 ohm
+* loads, close to the 62 mV peak that the rated input leaves there. At
+* code 0 it stays on and draws 80 uA from each load, so the calibration
+* measures the line at its working levels. The series resistors hide the
+* cascodes' drain capacitance from the loads, which cost 1.7 GHz of
+* last-tap bandwidth without them. They are narrow because the loads'
+* pole carries the whole line, and each fF on tap 0 costs about 0.2 GHz.
+xtest    test_a test_b s_5 s_4 s_3 s_2 s_1 s_0 ib_test pdh pdhb vcc vdig vss current_dac
+xrtest_a test_a tap0_n vss rppd w=0.5u l=12.4u              $ 6.5 kohm, 1 V at 160 uA leaves the cascode 0.8 V
+xrtest_b test_b tap0_p vss rppd w=0.5u l=12.4u
 
 * ----------------------------------------------------------------------
 * Taps and their DACs
