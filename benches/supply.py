@@ -85,7 +85,7 @@ xcore in_p in_n out_p out_n iref pd_analog
 + swap strobe cmp_q vcc vdig 0 equalizer_core
 vload vload 0 {vdd}
 xload out_p out_n vload 0 limamp_load
-""" + deck.code_sources("s", 0)
+"""
 
 
 def logic_alone():

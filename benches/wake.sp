@@ -40,20 +40,6 @@ rpd   pd_src pd 100
 vhi   hi 0 {vdig}
 vlo   lo 0 0
 
-* test code held at 0, each bit through 1 kohm
-vs_5  s_5_src 0 0
-vs_4  s_4_src 0 0
-vs_3  s_3_src 0 0
-vs_2  s_2_src 0 0
-vs_1  s_1_src 0 0
-vs_0  s_0_src 0 0
-rs_5  s_5_src s_5 1k
-rs_4  s_4_src s_4 1k
-rs_3  s_3_src s_3 1k
-rs_2  s_2_src s_2 1k
-rs_1  s_1_src s_1 1k
-rs_0  s_0_src s_0 1k
-
 .model clock     d_osc cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0
 + rise_delay=10p fall_delay=10p
 .model to_logic  adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
