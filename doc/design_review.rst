@@ -242,3 +242,105 @@ test shows it.
        benches and the faults, over the 30 minutes asked (design notes 5.7
        and 7.15); this fix is not complete.
      - CI wall time and the table of bench CPU minutes in the README
+
+5 Review of the built specification
+===================================
+
+The fourth review (DR-21 to DR-31) was taken on the built specification
+(commit fefc2e2), and its second half on the plan for the notch of a
+mismatched part that followed. Each row says what changed and which bench,
+test or record shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 34 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-21
+     - On ten mismatch samples at typical, the codes of the nominal model
+       left notches of median 12.8, 16.0 and 18.4 dB at 4, 5 and 6 GHz,
+       worst 5.5 dB, against 36.6 to 49.7 dB nominal. No row saw it.
+     - serious
+     - Each part measures its own weights on chip (weight calibration
+       through the comparator and trim DAC, with a test DAC at the input
+       buffer), and the model refits its DAC currents from those readings.
+       The notch over mismatch is recorded with nominal and calibrated
+       codes.
+     - `make mismatch` (doc/mismatch.csv); calibration bench, row
+       calibration_reading_error; logic bench
+   * - DR-22
+     - Noise was not a figure anywhere.
+     - moderate
+     - The notch bench runs .noise after each whole-circuit AC run and
+       prints the output noise to 10 GHz, the input-referred density at
+       300 MHz and the signal-to-noise ratio at the rated input.
+     - notch bench figures; datasheet section 4.8; tests/test_measure.py
+   * - DR-23
+     - CI took 2928 s on 8 cores.
+     - moderate
+     - Not repaired here. The 30-minute target stays with the work on CI
+       time (design notes 5.7 and 7.15).
+     - CI wall time and the README's table
+   * - DR-24
+     - The stability bench carried the drawn line's wire loads as typed
+       numbers, so a redraw left them stale.
+     - minor
+     - The stability bench is a command that reads every capacitor of the
+       extracted line from the run's netlist, lumps them on each stage's
+       nets, and fails when the line is not extracted.
+     - stability bench; tests/test_wire_loads.py
+   * - DR-25
+     - The power bench stopped on the clock node of the logic's gate
+       netlist at fast devices, 3.135 V and 85 C, and trim, feedthrough,
+       power-down and headroom had not run at the crossings since the
+       tails were redrawn.
+     - minor
+     - See design notes, section 11.
+     - `make crossed` record in the design notes, section 6
+   * - DR-26
+     - Active power had 6 % of margin at typical, and 267.8 mW at fast
+       devices, slow passives, 3.465 V and 85 C.
+     - minor
+     - The test DAC is budgeted within the typical limit, and the
+       datasheet gives the power at the crossings.
+     - active_power row; datasheet section 4.9
+   * - DR-27
+     - A shipped part has no route to codes measured at its pins.
+     - serious
+     - On-chip weight calibration, run on its own command, with a seventh
+       current_dac as the test input at the input buffer.
+     - calibration bench; logic bench; `make mismatch`
+   * - DR-28
+     - The fit copied tap 2 to five taps, mirrored negative codes, stopped
+       on a 0.1 % mirror error, and splined weights through nine codes,
+       though bits add in current and not in weight.
+     - serious
+     - Each tap and each sign are held as DAC currents (code 0 and each
+       bit) through that tap's own compression law, and all five taps are
+       fitted. The mirror check runs on nominal circuits only.
+     - tests/test_fit.py; model and notch benches; `make mismatch`
+   * - DR-29
+     - Codes from one temperature drift at another (21.8 dB at 85 C for
+       codes chosen at 27 C on a nominal part).
+     - serious
+     - Calibration readings correct the nominal fit at the temperature of
+       use, and the record also scores codes from a 27 C calibration at
+       -20 C and 85 C.
+     - `make mismatch`
+   * - DR-30
+     - Matching by area cannot reach the 0.25 % rms that 25 dB on every
+       sample needs.
+     - serious
+     - No area is added for matching; the calibration carries the notch,
+       and the record states its result over ten samples.
+     - `make mismatch`
+   * - DR-31
+     - The robust search assumed that middle codes spread most.
+     - moderate
+     - Spreads are taken in absolute weight, and no robust search or
+       degeneration trade is made.
+     - `make mismatch`
