@@ -37,13 +37,26 @@ def phases(state, test_code=TEST_CODE):
     return ((code, test_code), (0, test_code))
 
 
+def counted(code, trials):
+    """A search's result in half trim steps, at the middle of the step it found.
+
+    The search truncates its magnitude, so the output lies between its code
+    and one step further out, on the side of its first decision. That
+    decision's sign counts at magnitude 0 as well.
+    """
+    if len(trials) != BITS + 1:
+        raise ValueError("a search takes %d decisions, not %d" % (BITS + 1, len(trials)))
+    return 2 * code + (1 if trials[1] > 0 else -1)
+
+
 def reading(decide, tap, state, pairs=PAIRS, test_code=TEST_CODE):
-    """One reading of a tap at a state, in 1/pairs of a trim step.
+    """One reading of a tap at a state, in 1/(2 pairs) of a trim step.
 
     decide(tap_codes, test_code, trim_code) is the comparator's answer with
     its inputs unswapped: 1 when the output lies above zero. Each pair is a
     search with the test DAC at plus its code and one at minus its code,
-    and the reference phase's pairs are taken off the measure phase's.
+    each counted at the middle of its step, and the reference phase's pairs
+    are taken off the measure phase's.
     """
     if not 0 <= tap < TAPS:
         raise ValueError("tap %r outside 0..%d" % (tap, TAPS - 1))
@@ -54,8 +67,8 @@ def reading(decide, tap, state, pairs=PAIRS, test_code=TEST_CODE):
         codes = [0] * TAPS
         codes[tap] = tap_code
         for _ in range(pairs):
-            plus, _ = search(lambda trim, swap: decide(codes, test, trim), 0)
-            minus, _ = search(lambda trim, swap: decide(codes, -test, trim), 0)
+            plus = counted(*search(lambda trim, swap: decide(codes, test, trim), 0))
+            minus = counted(*search(lambda trim, swap: decide(codes, -test, trim), 0))
             total += sign * (plus - minus)
     return total
 

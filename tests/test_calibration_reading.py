@@ -6,8 +6,10 @@ import random
 
 import pytest
 
-from benches.calibration_reading import (CLOCK_PERIOD, PAIRS, STATES, TAPS, phases, reading,
+from benches.calibration_reading import (CLOCK_PERIOD, PAIRS, STATES, TAPS, counted, phases, reading,
                                          reading_cycles)
+
+HALF_STEPS = 2 * PAIRS
 
 
 def comparator(gains, offset, noise=0.0, seed=1):
@@ -22,21 +24,34 @@ def comparator(gains, offset, noise=0.0, seed=1):
 
 
 def test_known_answer_both_signs():
-    # A search truncates its magnitude, so a pair that straddles zero reads
-    # one step short in magnitude on average, and the reference phase at
-    # code 0 does not.
+    # the measure phase straddles zero and the reference phase does not
     gains = [0.0, 0.9, 0.0, 0.0, 0.0]
     decide = comparator(gains, offset=2.3, noise=0.6)
     for state in (5, 10):
-        code = STATES[state]
-        expected = 2 * 0.9 * code - (1 if code > 0 else -1)
-        assert reading(decide, 1, state) / PAIRS == pytest.approx(expected, abs=0.3)
+        expected = 2 * 0.9 * STATES[state]
+        assert reading(decide, 1, state) / HALF_STEPS == pytest.approx(expected, abs=0.3)
+
+
+def test_straddle_costs_no_step():
+    # Truncated codes alone would read 26 steps here, 1.2 short.
+    gains = [0.0, 0.0, 0.0, 0.0, 0.85]
+    decide = comparator(gains, offset=0.4)
+    assert reading(decide, 4, 5) / HALF_STEPS == pytest.approx(2 * 0.85 * 16, abs=0.5)
+
+
+def test_search_counted_at_the_middle_of_its_step():
+    assert counted(0, [0, 16, 8, 4, 2, 1]) == 1
+    assert counted(0, [0, -16, -8, -4, -2, -1]) == -1
+    assert counted(5, [0, 16, 8, 4, 6, 5]) == 11
+    assert counted(-5, [0, -16, -8, -4, -6, -5]) == -11
+    with pytest.raises(ValueError):
+        counted(3, [0, 16, 8])
 
 
 def test_dither_beats_a_step():
     gains = [0.0, 0.0, 0.0, 0.0, 0.04]
-    quiet = reading(comparator(gains, offset=0.1), 4, 4) / PAIRS
-    dithered = reading(comparator(gains, offset=0.1, noise=0.6), 4, 4) / PAIRS
+    quiet = reading(comparator(gains, offset=0.1), 4, 4) / HALF_STEPS
+    dithered = reading(comparator(gains, offset=0.1, noise=0.6), 4, 4) / HALF_STEPS
     expected = 2 * 0.04 * STATES[4]
     assert abs(dithered - expected) < abs(quiet - expected)
 
@@ -45,7 +60,7 @@ def test_tap_and_reference():
     gains = [0.5, 0.0, 0.0, 0.0, 0.0]
     decide = comparator(gains, offset=-2.2)
     assert reading(decide, 1, 5) == 0
-    assert reading(decide, 0, 5) / PAIRS == pytest.approx(16, abs=1)
+    assert reading(decide, 0, 5) / HALF_STEPS == pytest.approx(16, abs=1)
     assert phases(0) == ((0, 31), (0, 0))
     assert phases(7) == ((-2, 31), (0, 31))
 
