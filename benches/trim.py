@@ -25,7 +25,6 @@ LOAD = ROOT / "benches" / "limamp_load.sp"
 CLOCK_PERIOD = 20e-9
 CODE_TO_STROBE = CLOCK_PERIOD
 STROBE_TO_READ = CLOCK_PERIOD
-SEGMENT = CODE_TO_STROBE + STROBE_TO_READ
 SETTLED_BEFORE_STROBE = 0.2e-9
 EDGE = 100e-12
 MAX_STEP = 2e-9
@@ -54,21 +53,33 @@ KLU_FAILURES = ("timestep too small", "operating point", "singular matrix", "gmi
 class Bench:
     """One transient, halted at the end of every decision.
 
-    A decision is a segment: the codes change where the previous segment
-    halted, the strobe rises a clock period later, and the comparator is
-    read a period after that, as the strobe starts to fall. The logic sets
-    its last trial code one period before each strobe as well. Halting
-    instead of starting a new transient saves an operating point a
-    decision.
+    A decision is a segment of cycles clock periods: the codes change where
+    the previous segment halted, the strobe rises a clock period before the
+    segment ends, and the comparator is read at its end, as the strobe
+    starts to fall. The logic sets its last trial code one period before
+    each strobe as well. Halting instead of starting a new transient saves
+    an operating point a decision.
+
+    With three cycles a decision, as the weight reading runs them, the
+    first period holds the code decided so far and the second the trial.
+    A caller whose decisions do not follow each other at a fixed period
+    passes its own strobe source.
     """
 
-    def __init__(self, folder, vdig, options=ATTEMPTS[0], log="trim.log"):
+    def __init__(self, folder, vdig, options=ATTEMPTS[0], log="trim.log", cycles=2, core=CORE,
+                 strobe=None, duration=None, saved=SAVED):
         header, netlist = ngspice.header_and_netlist()
+        if cycles not in (2, 3):
+            raise MeasureError("a decision takes 2 or 3 clock periods, not %r" % (cycles,))
         self.vdig = vdig
+        self.cycles = cycles
+        self.segment = cycles * CLOCK_PERIOD
+        self.duration = 40 * self.segment if duration is None else duration
         self.session = Session(folder / log)
-        strobe = "pulse(0 {vdig} %g %g %g %g %g)" % (
-            CODE_TO_STROBE, EDGE, EDGE, STROBE_TO_READ - EDGE, SEGMENT)
-        text = (deck.title("trim decisions") + deck.includes(header, netlist, CORE, LOAD) + options + SAVED
+        if strobe is None:
+            strobe = "pulse(0 {vdig} %g %g %g %g %g)" % (
+                self.segment - STROBE_TO_READ, EDGE, EDGE, STROBE_TO_READ - EDGE, self.segment)
+        text = (deck.title("trim decisions") + deck.includes(header, netlist, core, LOAD) + options + saved
                 + deck.SUPPLIES + deck.driver(ac=False) + deck.core([0] * TAPS))
         before = text
         text = text.replace("vclk   strobe_src 0 dc 0", "vclk   strobe_src 0 " + strobe)
@@ -76,37 +87,57 @@ class Bench:
             raise MeasureError("core deck has no strobe source to replace")
         self.session.load(text)
         self.segments = []
+        self.elapsed = 0.0
 
     def alter(self, lines):
         for line in lines.splitlines():
             self.session.command(line)
 
-    def run_segment(self, codes, trim, swap, length=SEGMENT):
-        self.alter("".join(deck.alter_code("c%d" % k, c, self.vdig) for k, c in enumerate(codes)))
-        self.alter(deck.alter_code("t", trim, self.vdig))
-        self.session.command("alter vswap dc=%g" % (self.vdig if swap else 0.0))
-        index = len(self.segments)
-        stop = index * SEGMENT + length
+    def advance(self, stop):
+        """Run the transient on to time stop and halt there."""
+        if stop > self.duration:
+            raise MeasureError("halt at %g s is past the transient's end" % stop)
         self.session.command("stop when time = %g" % stop)
-        self.session.halt_command("tran 20p %g 0 %g" % (40 * SEGMENT, MAX_STEP) if index == 0 else "resume")
+        first = self.elapsed == 0.0
+        self.session.halt_command("tran 20p %g 0 %g" % (self.duration, MAX_STEP) if first else "resume")
         if abs(self.session.vector("time")[-1] - stop) > 1e-12:
             raise MeasureError("transient did not halt at %g s" % stop)
-        self.segments.append({"codes": list(codes), "trim": trim, "swap": swap})
+        self.elapsed = stop
+
+    def run_segment(self, codes, trim, swap, length=None, test=0, lead=None):
+        """Set the codes, run, and return the comparator's level at the end.
+
+        lead is the trim code of the first period, before the trial code.
+        """
+        start = self.elapsed
+        self.alter("".join(deck.alter_code("c%d" % k, c, self.vdig) for k, c in enumerate(codes)))
+        self.alter(deck.alter_code("s", test, self.vdig))
+        self.alter(deck.alter_code("t", trim if lead is None else lead, self.vdig))
+        self.session.command("alter vswap dc=%g" % (self.vdig if swap else 0.0))
+        if lead is not None:
+            if self.cycles != 3:
+                raise MeasureError("a lead code needs three cycles a decision")
+            self.advance(start + CLOCK_PERIOD)
+            self.alter(deck.alter_code("t", trim, self.vdig))
+        self.advance(start + (self.segment if length is None else length))
+        self.segments.append({"codes": list(codes), "trim": trim, "swap": swap, "test": test, "start": start})
         return self.session.vector("cmp_q")[-1]
 
-    def decide(self, codes, trim, swap):
-        answer = self.run_segment(codes, trim, swap)
+    def decide(self, codes, trim, swap, test=0, lead=None):
+        answer = self.run_segment(codes, trim, swap, test=test, lead=lead)
         if 0.2 * self.vdig < answer < 0.8 * self.vdig:
             raise MeasureError("comparator undecided at %.3f V for code %d" % (answer, trim))
         return 1 if answer > self.vdig / 2 else 0
 
-    def hold(self, codes, trim, swap):
-        """Codes set and held until just before the next strobe, which is not run."""
-        self.run_segment(codes, trim, swap, CODE_TO_STROBE - SETTLED_BEFORE_STROBE)
+    def hold(self, codes, trim, swap, test=0, length=None):
+        """Codes set and held for length, by default until just before the next strobe."""
+        if length is None:
+            length = self.segment - STROBE_TO_READ - SETTLED_BEFORE_STROBE
+        self.run_segment(codes, trim, swap, length, test)
 
     def output(self, index):
         """Output offset in segment index, just before its strobe."""
-        at = index * SEGMENT + CODE_TO_STROBE - SETTLED_BEFORE_STROBE
+        at = self.segments[index]["start"] + self.segment - STROBE_TO_READ - SETTLED_BEFORE_STROBE
         time = self.session.vector("time")
         out = self.session.vector("out_p") - self.session.vector("out_n")
         return float(np.interp(at, time, out))
