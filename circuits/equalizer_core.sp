@@ -61,7 +61,7 @@ cw_t4n tap4_n vss 10f
 * last-tap bandwidth without them. They are narrow because the loads'
 * pole carries the whole line, and each fF on tap 0 costs about 0.2 GHz.
 xtest    test_a test_b s_5 s_4 s_3 s_2 s_1 s_0 ib_test pdh pdhb vcc vdig vss current_dac
-xrtest_a test_a tap0_n vss rppd w=0.5u l=12.4u              $ 6.5 kohm, 1 V at 160 uA leaves the cascode 0.8 V
+xrtest_a test_a tap0_n vss rppd w=0.5u l=12.4u              $ 6.5 kohm, 1 V at 160 uA leaves the cascode 1.2 V
 xrtest_b test_b tap0_p vss rppd w=0.5u l=12.4u
 
 * ----------------------------------------------------------------------

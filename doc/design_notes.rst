@@ -631,25 +631,28 @@ bench.
    With its outputs straight on tap0_p and tap0_n, the test DAC took the
    last tap's bandwidth from 11.98 to 10.24 GHz (typical, 85 C, schematic
    line), because the buffer's 380 ohm loads carry the pole of the whole
-   line and every fF there costs about 0.2 GHz. A 5 kohm rppd resistor
-   1 um wide in series with each output gave 11.08 GHz. With the DAC
-   removed the resistors alone still cost 0.57 GHz, which is their own
-   capacitance, so they were narrowed to 0.5 um and 6.5 kohm, which gave
-   11.38 GHz. rhigh of about 8 kohm gave 11.58 GHz but leaves the cascodes
-   0.3 V less at slow, and was not taken. The resistors drop 1 V at code 31
-   (160 uA), which leaves the DAC's cascode drain at 1.8 V, 0.9 V above
-   its source, at typical. The step at tap 0 is 59.2 mV at code 31 and
-   72.4 mV at tap 4.
+   line and every fF there costs about 0.2 GHz. A 5 kohm rppd resistor 1 um
+   wide in series with each output gave 11.08 GHz. With the DAC removed the
+   resistors alone still cost 0.57 GHz, which is their own capacitance, so
+   they were narrowed to 0.5 um and 6.5 kohm, which gave 11.38 GHz. rhigh
+   of about 8 kohm gave 11.58 GHz but leaves the cascodes 0.3 V less at
+   slow, and was not taken. These are ``signoff sim signoff/equalizer.toml
+   bandwidth --corner typical`` runs on commit aea15fa and on variants of
+   the core of 3c7032f. The resistors drop 1 V at code 31 (160 uA), which
+   leaves the DAC's cascode drain at 1.8 V, 1.2 V above its source, at
+   typical. The step at tap 0 is 59.2 mV at code 31 and 72.4 mV at tap 4
+   (operating points at typical, run by hand on the core of 3c7032f).
 
 9.2 Every operating point of the reading paid gmin stepping
    A DC sweep over a row index, with the code bits stepped by behavioural
    sources, fell back to dynamic gmin stepping at every row, 15 to 18 s a
-   row with ngspice's own solver. Steps of a tenth of a row did not cure
-   it (4.4). KLU took a row to about 6.6 s, and the trim DAC's transfer is
+   row with ngspice's own solver. Steps of a tenth of a row did not cure it
+   (4.4). KLU took a row to about 6.6 s, and the trim DAC's transfer is
    built from its ten one-bit codes, whose outputs add on the summer's low
-   input impedance: on two mismatch samples at typical the sum matched the
-   operating points of codes 31, -31, 15 and -17 to within 0.002 of a
-   step. The bench's sweep holds 17 rows.
+   input impedance: on two mismatch samples at typical (seeds of the trim
+   bench's samples 1 and 2, the sweep run by hand on 292bed2's bench code)
+   the sum matched the operating points of codes 31, -31, 15 and -17 to
+   within 0.002 of a step. The bench's sweep holds 17 rows.
 
 9.3 Searches that straddle zero lost a step
    The first reading on transistors (tap 4, code 16, one pair, typical)
@@ -671,33 +674,33 @@ bench.
    at fast, and the bench prints the replay beside the reading.
 
 9.4 Reference state
-   The trim DAC's one-bit codes at typical, on two mismatch samples, are
-   within 0.052 of a step of their ideal (in mean steps of the same DAC),
-   and the codes 1 and 2 within 0.016. A reading against code 0 of the same
-   tap spans the offset plus and minus the state's swing, so its ruler
-   error is the difference of the transfer's bends over that span. Over
-   the ten one-bit states of tap 4 it was at most 0.067 step, 0.17 % of a
-   full tap's reading, against 1 step for the truncation of 9.3. The
-   reference therefore stays at code 0 of the same tap, which also takes
-   off every tap's feedthrough of the test step at code 0, and the
-   truncation is removed by counting each search at the middle of its
-   step. A reference that lands on the same trim codes would have to carry
-   nearly the same weight, so each reading would become a difference of two
+   The trim DAC's one-bit codes at typical, on the two mismatch samples of
+   9.2, are within 0.052 of a step of their ideal (in mean steps of the
+   same DAC), and the codes 1 and 2 within 0.016. A reading against code 0
+   of the same tap spans the offset plus and minus the state's swing, so
+   its ruler error is the difference of the transfer's bends over that
+   span. Over the ten one-bit states of tap 4 it was at most 0.067 step,
+   0.17 % of a full tap's reading, against 1 step for the truncation of
+   9.3. The reference therefore stays at code 0 of the same tap, which also
+   takes off every tap's feedthrough of the test step at code 0, and the
+   truncation is removed by counting each search at the middle of its step.
+   A reference that lands on the same trim codes would have to carry nearly
+   the same weight, so each reading would become a difference of two
    weights, and the chain back to an absolute weight would add the errors
    of every link.
 
 9.5 Reading bench over its CPU target
    One reading of one pair is 24 decisions, the least the logic runs, and
    its transient with its operating point took 337 s at typical (217 s of
-   transient analysis by ngspice's count, 3036 time points). With the
-   noise run (2 s) and the operating-point sweep (112 s) the bench took
-   7.5 CPU minutes alone and 9.2 to 9.8 with a second simulation beside
-   it, at each of the three corners, against the 3 minutes it was meant
-   to stay within. The three-cycle decision with its lead code is kept as
-   the logic runs it.
+   transient analysis by ngspice's count, 3036 time points). With the noise
+   run (2 s) and the operating-point sweep (112 s) the bench took 7.5 CPU
+   minutes alone and 9.2 to 9.8 with a second simulation beside it, at each
+   of the three corners, against the 3 minutes it was meant to stay within.
+   The three-cycle decision with its lead code is kept as the logic runs
+   it.
 
 9.6 The tap block still instantiates the old bias block
    The bias block has a new output, ib_test. The notch and model benches'
    tap block (benches/blocks.py) instantiates the bias block with the old
-   ports, so those benches stop on the port count until that instance
-   gets ib_test and a diode load, as the feedthrough bench has.
+   ports, so those benches stop on the port count until that instance gets
+   ib_test and a diode load, as the feedthrough bench has.
