@@ -694,7 +694,7 @@ bench.
    its transient with its operating point took 337 s at typical (217 s of
    transient analysis by ngspice's count, 3036 time points). With the noise
    run (2 s) and the operating-point sweep (112 s) the bench took 7.5 CPU
-   minutes alone and 9.2 to 9.8 with a second simulation beside it, at each
+   minutes alone and 9.2 to 10.0 with a second simulation beside it, at each
    of the three corners, against the 3 minutes it was meant to stay within.
    The three-cycle decision with its lead code is kept as the logic runs
    it.
