@@ -150,13 +150,14 @@ vclk  strobe 0 dc 0
 
 xbias iref pd pdh pdhb ib_buf ib_st1 ib_st2 ib_st3 ib_st4
 + ib_tap0 ib_tap1 ib_tap2 ib_tap3 ib_tap4
-+ ib_dac0 ib_dac1 ib_dac2 ib_dac3 ib_dac4 ib_trim ib_sum ib_cmp vcc vdig 0 bias
++ ib_dac0 ib_dac1 ib_dac2 ib_dac3 ib_dac4 ib_trim ib_sum ib_cmp ib_test vcc vdig 0 bias
 * unused bias outputs land on their own diode loads
 xnbuf ib_buf ib_buf 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
 xnst1 ib_st1 ib_st1 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
 xnst2 ib_st2 ib_st2 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
 xnst3 ib_st3 ib_st3 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
 xnst4 ib_st4 ib_st4 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
+xntst ib_test ib_test 0 0 sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.7p ps=13.36u pd=6.68u
 """
     for k in range(TAPS):
         text += ("xtap{k} t{k}_p t{k}_n ctl{k}_p ctl{k}_n sum_p sum_n ib_tap{k} pdh pdhb vcc 0 gilbert_tap\n"

@@ -56,9 +56,9 @@ module equalizer_control #(
     localparam int States     = 11;
     localparam int SearchBits = $clog2(2 * PAIRS);
 
-    // Four PAIRS searches of up to 31 steps never reach the most negative
-    // value of this width, which therefore marks a rejected start.
-    localparam int ResultBits = $clog2(4 * PAIRS * 31 + 1) + 1;
+    // Four PAIRS searches of up to 63 half steps never reach the most
+    // negative value of this width, which therefore marks a rejected start.
+    localparam int ResultBits = $clog2(4 * PAIRS * 63 + 1) + 1;
 
     typedef enum logic [2:0] {
         SLEEP,
@@ -203,7 +203,10 @@ module equalizer_control #(
                                    + half_rounded(code_value(second_code) - code_value(first_code)));
 
     assign start_rise   = cal_start & ~start_seen;
-    assign search_value = ResultBits'(code_value(code));
+    // A search counts at the middle of the step it found, in half steps,
+    // on the side of its first decision, which its sign bit keeps at
+    // magnitude zero too.
+    assign search_value = ResultBits'(2 * code_value(code) + (code[5] ? -1 : 1));
     assign last_search  = search_count == SearchBits'(2 * PAIRS - 1);
     assign {phase_tap, phase_test} = phase_codes(reading_state, reference);
 

@@ -16,7 +16,7 @@ module equalizer_control_tb;
     localparam int  SearchCycles  = 18;
     localparam int  PhaseCycles   = SettleCycles + 2 * Pairs * SearchCycles;
     localparam int  ReadingCycles = 2 * PhaseCycles;
-    localparam int  Rejected      = -2048;
+    localparam int  Rejected      = -4096;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -173,6 +173,7 @@ module equalizer_control_tb;
         return output_level(trim, codes, test) + comparator_offset + reference_noise() > 0.0;
     endfunction
 
+    // in half steps, at the middle of the step found
     function automatic int binary_search(input logic [4:0][5:0] codes, input int test);
         int sign;
         int magnitude;
@@ -184,7 +185,7 @@ module equalizer_control_tb;
             if (decide(codes, test, sign * trial) == (sign > 0))
                 magnitude = trial;
         end
-        return sign * magnitude;
+        return sign * (2 * magnitude + 1);
     endfunction
 
     function automatic logic [4:0][5:0] phase_codes(input int tap, input int code);
@@ -216,12 +217,13 @@ module equalizer_control_tb;
     endfunction
 
     // Closed form on a quiet comparator: every search truncates the
-    // output toward zero, within the full code.
+    // output toward zero, within the full code, and counts the middle of
+    // that step in half steps.
     function automatic int truncated(input real level);
         int magnitude;
         magnitude = (level > 0.0) ? int'($ceil(level)) - 1 : int'($floor(-level));
         magnitude = (magnitude > 31) ? 31 : magnitude;
-        return (level > 0.0) ? magnitude : -magnitude;
+        return (level > 0.0) ? 2 * magnitude + 1 : -(2 * magnitude + 1);
     endfunction
 
     function automatic int quiet_reading(input int tap, input int state);
@@ -416,14 +418,8 @@ module equalizer_control_tb;
         check(trim_dac == held_trim && trim_code == held_trim, "trim DAC back at the trim code");
         check(test_dac == 6'd0, "test DAC back at zero");
 
-        // A pair whose two searches straddle zero reads one step short in
-        // magnitude on average, because each search truncates.
-        mean = $signed(cal_result) / real'(Pairs);
+        mean = $signed(cal_result) / real'(2 * Pairs);
         weight = 2.0 * gain[tap] * state_value(state);
-        codes = phase_codes(tap, state_value(state));
-        if ((output_level(0, codes, TestCode) + comparator_offset > 0.0)
-            != (output_level(0, codes, -TestCode) + comparator_offset > 0.0))
-            weight -= (weight > 0.0) ? 1.0 : -1.0;
         if (tolerance > 0.0)
             check(mean - weight < tolerance && weight - mean < tolerance,
                   $sformatf("mean %f steps, expected %f", mean, weight));
