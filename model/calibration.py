@@ -13,9 +13,10 @@ from benches.calibration_reading import PAIRS, STATES
 from benches.measure import MeasureError
 from model.fit import BITS, FULL_CODE, STEP_SPAN, TAPS, Currents, EqualizerModel, dc_weight, response_from_dict
 
-# A search saturates at full code, and a reading holds two phases of PAIRS
-# pairs, each a difference of two searches.
-READING_LIMIT = 2 * PAIRS * 2 * FULL_CODE
+# A search counts at most 63 half steps, and a reading holds two phases of
+# PAIRS pairs, each a difference of two searches.
+COUNT_LIMIT = 2 * FULL_CODE + 1
+READING_LIMIT = 2 * PAIRS * 2 * COUNT_LIMIT
 
 # Dither at the comparator in trim steps: the output noise of about
 # 485 uV rms (the architecture, section 11.5) over a 1.6 mV trim step. The
@@ -23,7 +24,7 @@ READING_LIMIT = 2 * PAIRS * 2 * FULL_CODE
 NOISE_STEPS = 0.485 / 1.6
 
 # spreads of the corrections, for the terms that hold unread directions
-READING_SPREAD = 0.5 * math.sqrt(4 * PAIRS)
+READING_SPREAD = math.sqrt(4 * PAIRS)
 ZERO_SPREAD = 0.01
 STEP_SPREAD = 0.05
 STEP_FLOOR = 1e-3
@@ -117,6 +118,16 @@ def expected_search(value, noise=NOISE_STEPS):
     return np.sum(upper - lower, axis=-1)
 
 
+def expected_count(value, noise=NOISE_STEPS):
+    """Mean count of a search in half steps: twice its result plus the sign of its first decision."""
+    value = np.asarray(value, dtype=float)
+    if noise <= 0:
+        sign = np.where(value > 0, 1.0, -1.0)
+    else:
+        sign = 2 * ndtr(value / noise) - 1
+    return 2 * expected_search(value, noise) + sign
+
+
 def levels(model):
     """DC level of each tap point against tap point 0, where the test DAC injects."""
     return [float((model.point(k, 0.0) / model.point(0, 0.0)).real) for k in range(TAPS)]
@@ -169,13 +180,13 @@ def predicted_readings(model, part, noise=NOISE_STEPS, pairs=PAIRS):
             measure = part.scale * (zero + lam[tap] * (tap_gain(model, part, tap, code)
                                                        - tap_gain(model, part, tap, 0)))
             if code == 0:
-                pair = expected_search(part.offset + measure, noise) - expected_search(part.offset - measure, noise)
+                pair = expected_count(part.offset + measure, noise) - expected_count(part.offset - measure, noise)
                 out[(tap, state)] = pairs * float(pair)
                 continue
             reference = part.scale * zero
-            pair = (expected_search(part.offset + measure, noise) - expected_search(part.offset - measure, noise)
-                    - expected_search(part.offset + reference, noise)
-                    + expected_search(part.offset - reference, noise))
+            pair = (expected_count(part.offset + measure, noise) - expected_count(part.offset - measure, noise)
+                    - expected_count(part.offset + reference, noise)
+                    + expected_count(part.offset - reference, noise))
             out[(tap, state)] = pairs * float(pair)
     return out
 
@@ -195,7 +206,7 @@ def nominal_part(model, readings=None, noise=NOISE_STEPS):
     for tap in range(TAPS):
         step = lam[tap] * (tap_gain(model, part, tap, 16) - tap_gain(model, part, tap, 0))
         if step != 0:
-            estimates.append((readings[(tap, big)] / PAIRS + 1) / (2 * step))
+            estimates.append(readings[(tap, big)] / (4 * PAIRS * step))
     if not estimates:
         raise MeasureError("the nominal model gives no reading at the largest bit")
     part.scale = float(np.median(estimates))

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.calibration_reading import PAIRS, STATES, reading
+from benches.calibration_reading import PAIRS, STATES, counted, reading
 from benches.measure import MeasureError
 from benches.trim_search import search
 from model import calibration as cal
@@ -83,9 +83,17 @@ def test_expected_search_truncates_and_saturates():
 @pytest.mark.parametrize("value", [6.3, -6.3, 0.2, -0.7])
 def test_expected_search_matches_dithered_searches(value):
     draw = random.Random(3)
-    results = [search(lambda trim, swap: 1 if value - trim + draw.gauss(0, 0.3) > 0 else 0, 0)[0]
+    results = [search(lambda trim, swap: 1 if value - trim + draw.gauss(0, 0.3) > 0 else 0, 0)
                for _ in range(4000)]
-    assert cal.expected_search(value, 0.3) == pytest.approx(np.mean(results), abs=0.03)
+    assert cal.expected_search(value, 0.3) == pytest.approx(np.mean([r[0] for r in results]), abs=0.03)
+    assert cal.expected_count(value, 0.3) == pytest.approx(np.mean([counted(*r) for r in results]), abs=0.06)
+
+
+def test_expected_count_is_twice_the_output_away_from_zero():
+    assert cal.expected_count(6.3, 0) == 13
+    assert cal.expected_count(-6.3, 0) == -13
+    assert cal.expected_count(0.2, 0) == 1 and cal.expected_count(-0.2, 0) == -1
+    assert cal.expected_count(40.0, 0) == 63
 
 
 def test_predicted_readings_follow_the_part():
