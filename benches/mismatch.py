@@ -90,17 +90,18 @@ def main():
                      "notch_db": round(depths[name], 3), "note": ""})
     print("notch_nominal_db = %.3f" % min(depths.values()))
 
-    complete = has_test_dac()
-    if not complete:
+    # the sample's readings from its operating points are still to be built
+    if has_test_dac():
+        note = "not run: the sample's readings from its operating points are not built yet"
+    else:
         note = "not run: the core has no test DAC for the weight readings"
-        print("calibration: %s" % note)
-        for target in TARGETS:
-            rows.append({"corner": corner, "temp_c": temp, "seed": seed, "codes_from": "calibration",
-                         "scored_at_c": temp, "target_ghz": target / 1e9, "codes": "", "notch_db": "",
-                         "note": note})
+    print("calibration: %s" % note)
+    for target in TARGETS:
+        rows.append({"corner": corner, "temp_c": temp, "seed": seed, "codes_from": "calibration",
+                     "scored_at_c": temp, "target_ghz": target / 1e9, "codes": "", "notch_db": "",
+                     "note": note})
     (folder / "mismatch.json").write_text(json.dumps(rows, indent=1))
-    if not complete:
-        sys.exit(1)
+    sys.exit(1)
 
 
 # ----------------------------------------------------------------------
