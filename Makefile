@@ -141,8 +141,8 @@ clean:
 # ----------------------------------------------------------------------
 
 # The nominal notch bench at each corner stores the fit that the samples
-# read. Each sample's run fails while the core has no test DAC, so the
-# status of the sample runs is ignored and the record holds what each one
+# read. Each sample's run fails while its calibrated codes are not built,
+# so the status of the sample runs is ignored and the record holds what each one
 # left; make fails with it. SAMPLES and JOBS set the size and the cores.
 SAMPLES       ?= 10
 JOBS          ?= 2
