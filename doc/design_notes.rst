@@ -775,13 +775,12 @@ bench.
    The three-cycle decision with its lead code is kept as the logic runs
    it.
 
-9.6 The tap block still instantiates the old bias block
-   The bias block has a new output, ib_test. The notch and model benches'
-   tap block (benches/blocks.py) instantiates the bias block with the old
-   ports, so those benches stop on the port count until that instance gets
-   ib_test and a diode load, as the feedthrough bench has.
-
-
+9.6 Tap block on the old bias block
+   The bias block has a new output, ib_test, and the notch and model
+   benches' tap block (benches/blocks.py) still instantiated the bias block
+   with the old ports, so those benches stopped on the port count. The
+   instance now carries ib_test into a diode load, as the feedthrough bench
+   does.
 
 
 10 Calibration mode of the logic
