@@ -26,10 +26,12 @@ GATES = ROOT / "build" / "logic" / "equalizer_control.spice"
 MAX_STEP = 1e-9
 GATE_OPTIONS = ".options klu\n"
 
-# The gates alone stopped on their clock node with a timestep too small at
-# fast devices, 3.135 V and 85 C, just after reset. The raised charge floor
-# of the truncation error carries them through, as it does the trim bench.
-LOGIC_OPTIONS = ".options klu chgtol=1e-13\n"
+# The gates alone stop on their clock node with a timestep too small at
+# some crossed corners, and which charge floor of the truncation error
+# carries them through depends on the corner. A run stopped so is taken
+# again with the next floor, as the trim bench does.
+LOGIC_ATTEMPTS = [".options klu chgtol=1e-13\n", ".options klu chgtol=1e-12\n", ".options chgtol=1e-12\n"]
+LOGIC_OPTIONS = LOGIC_ATTEMPTS[0]
 
 
 QUIET_DRIVER = """
@@ -188,6 +190,20 @@ def largest_vbe(table, found, probes, names):
     return worst, vbe[worst]
 
 
+def run_logic(text, folder, name):
+    """The gates' deck with each charge floor in turn; the settings that ran."""
+    for number, options in enumerate(LOGIC_ATTEMPTS):
+        try:
+            # every attempt writes the same data file, so the last one stands
+            ngspice.run(text.replace(LOGIC_OPTIONS, options), folder,
+                        name if number == 0 else "%s_%d" % (name, number))
+            return number
+        except ngspice.SimulationError as err:
+            if "timestep too small" not in str(err).lower() or number == len(LOGIC_ATTEMPTS) - 1:
+                raise
+    raise MeasureError("no settings left for the gates")
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("powerdown", "power"):
         raise MeasureError("usage: supply {powerdown|power}")
@@ -199,7 +215,10 @@ def main(argv):
     probes = sorted({node for _, c, b, e in found for node in (b, e) if node != "0"})
     tables = []
     for name, text, columns in build(mode, header, netlist, probes):
-        ngspice.run(text, folder, name)
+        if name == "power_logic":
+            print("logic_settings = %d" % run_logic(text, folder, name))
+        else:
+            ngspice.run(text, folder, name)
         tables.append(ngspice.read_table(folder / ("%s.dat" % name), ["time"] + columns))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     vdig = float(os.environ.get("SIGNOFF_VDIG", "nan"))

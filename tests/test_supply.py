@@ -67,3 +67,25 @@ def test_logic_instance_follows_the_gate_netlist():
                and not port.startswith("cal_result"))
     assert [nodes["test_dac_%d" % bit] for bit in range(5, -1, -1)] == ["s_%d" % bit for bit in range(5, -1, -1)]
     assert (nodes["clk"], nodes["cmp_clk"], nodes["VDD"], nodes["VSS"]) == ("clk", "strobe", "vdig", "0")
+
+
+def test_gates_run_again_with_the_next_charge_floor(monkeypatch, tmp_path):
+    seen = []
+
+    def run(text, folder, name):
+        seen.append((name, [line for line in text.splitlines() if line.startswith(".options")]))
+        if len(seen) < 3:
+            raise supply.ngspice.SimulationError("%s: Timestep too small; trouble with node clk" % name)
+        return ""
+    monkeypatch.setattr(supply.ngspice, "run", run)
+    assert supply.run_logic("x\n" + supply.LOGIC_OPTIONS + "y\n", tmp_path, "power_logic") == 2
+    assert [name for name, _ in seen] == ["power_logic", "power_logic_1", "power_logic_2"]
+    assert [options[0] for _, options in seen] == [a.strip() for a in supply.LOGIC_ATTEMPTS]
+
+
+def test_gates_stop_on_any_other_failure(monkeypatch, tmp_path):
+    def run(text, folder, name):
+        raise supply.ngspice.SimulationError("%s: singular matrix" % name)
+    monkeypatch.setattr(supply.ngspice, "run", run)
+    with pytest.raises(supply.ngspice.SimulationError):
+        supply.run_logic(supply.LOGIC_OPTIONS, tmp_path, "power_logic")
