@@ -476,6 +476,75 @@ only. At typical it is 247 mW. Trim, feedthrough, power-down and headroom
 were not run again on the redrawn tails; feedthrough has no line in its
 bench.
 
+With the test DAC and the logic's weight reading in place (circuits of
+commit 8962bbb), every bench but the notch ran again at every crossing
+(``signoff sim signoff/crossed/corners.toml bandwidth power powerdown
+stability headroom trim feedthrough wake -j 3``, 83 minutes on three
+cores), the power bench once more on commit f5574c9 after its gates were
+given a second charge floor (11.3), and the notch on the same commit. The
+worst figures are listed in the table below. Every row that the
+specification holds at the crossings was met. Active power is the
+specification's at typical only and is reported here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 16 28
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - Last-tap bandwidth
+     - at least 7 GHz
+     - 11.246 GHz
+     - slow_cold_high
+   * - Feedthrough, 10 samples a crossing
+     - at least 26 dB
+     - 28.478 dB
+     - slow_devices_fast_passives, sample 3
+   * - Trimmed offset, 3 samples a crossing
+     - at most 5 mV
+     - 1.722 mV
+     - fast_hot_low, sample 1
+   * - Wake-up time
+     - at most 2 us
+     - 1.731 us
+     - every crossing
+   * - Offset at the end of the wake-up run
+     - at most 5 mV
+     - 1.386 mV
+     - slow_cold_high
+   * - Power-down current
+     - at most 10 uA
+     - 8.70 uA
+     - fast_devices_slow_passives
+   * - Active power (held at typical only)
+     - reported
+     - 268.8 mW (223.0 to 268.8)
+     - fast_devices_slow_passives
+   * - Largest VCE
+     - at most 1.5 V
+     - 1.4608 V
+     - slow_devices_fast_passives
+   * - Cascode VDS - VDSAT
+     - at least 0.05 V
+     - 0.480 V
+     - slow_devices_fast_passives
+   * - Shunt-loop phase margin
+     - at least 45 deg
+     - 78.61 deg
+     - slow_cold_high
+   * - Common-mode loop peak
+     - at most 0.5
+     - 0.3766
+     - fast_devices_slow_passives
+
+The power bench's gates stopped with a timestep too small at three
+crossings on the first pass, with the larger logic of the weight reading,
+and ran at all four once a stopped run was taken again with the next
+charge floor (fast_devices_slow_passives needed the second). The largest
+VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
+
 
 7 Model, logic flow and channel
 ===============================
