@@ -282,8 +282,9 @@ test or record shows it.
    * - DR-23
      - CI took 2928 s on 8 cores.
      - moderate
-     - Not repaired here. The 30-minute target stays with the work on CI
-       time (design notes 5.7 and 7.15).
+     - Not repaired. The 30-minute target stays open with the work on CI
+       time (design notes 5.7 and 7.15); the weight reading's bench, the
+       five-tap fit and the noise runs add to it (README).
      - CI wall time and the README's table
    * - DR-24
      - The stability bench carried the drawn line's wire loads as typed
@@ -299,14 +300,20 @@ test or record shows it.
        power-down and headroom had not run at the crossings since the
        tails were redrawn.
      - minor
-     - See design notes, section 11.
-     - `make crossed` record in the design notes, section 6
+     - The gates' transient is taken again with a higher charge floor of
+       the truncation error when it stops, and the power bench ran at
+       every crossing. Every bench but the notch ran again at every
+       crossing on the circuits with the test DAC, and the notch once the
+       model was fitted in the DAC's current.
+     - power bench; tests/test_supply.py; crossed-corner record in the
+       design notes, section 6
    * - DR-26
      - Active power had 6 % of margin at typical, and 267.8 mW at fast
        devices, slow passives, 3.465 V and 85 C.
      - minor
-     - The test DAC is budgeted within the typical limit, and the
-       datasheet gives the power at the crossings.
+     - The test DAC takes 0.6 mW and the larger logic about 0.1 mW, within
+       the typical limit, and the datasheet gives the power at the
+       crossings (268.8 mW at most, with fast devices and slow passives).
      - active_power row; datasheet section 4.9
    * - DR-27
      - A shipped part has no route to codes measured at its pins.
