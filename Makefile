@@ -141,7 +141,9 @@ clean:
 # ----------------------------------------------------------------------
 
 # The nominal notch bench at each corner stores the fit that the samples
-# read. Each sample's run fails while its calibrated codes are not built,
+# read. Its status is ignored, because the typical-only rows are judged at
+# the fast corner too when the corner is forced, and the stored fits are
+# checked instead. Each sample's run fails while its calibrated codes are not built,
 # so the status of the sample runs is ignored and the record holds what each one
 # left; make fails with it. SAMPLES and JOBS set the size and the cores.
 SAMPLES       ?= 10
@@ -151,10 +153,12 @@ MISMATCH_RUNS := build/signoff/mismatch_typical build/signoff/mismatch_fast
 
 mismatch: all
 	rm -rf $(MISMATCH_RUNS)
-	signoff sim signoff/equalizer.toml notch --corner typical --at temp=27 \
+	rm -f build/model/fits/typical_27C.json build/model/fits/fast_-20C.json
+	-signoff sim signoff/equalizer.toml notch --corner typical --at temp=27 \
 	    --out build/signoff/mismatch_nominal_typical > build/mismatch_nominal_typical.log 2>&1
-	signoff sim signoff/equalizer.toml notch --corner fast --at temp=-20 \
+	-signoff sim signoff/equalizer.toml notch --corner fast --at temp=-20 \
 	    --out build/signoff/mismatch_nominal_fast > build/mismatch_nominal_fast.log 2>&1
+	test -f build/model/fits/typical_27C.json && test -f build/model/fits/fast_-20C.json
 	-signoff sim signoff/mismatch/record.toml mismatch --corner typical --at temp=27 \
 	    --samples $(SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) --out build/signoff/mismatch_typical
 	-signoff sim signoff/mismatch/record.toml mismatch --corner fast --at temp=-20 \

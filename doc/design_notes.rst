@@ -539,6 +539,40 @@ specification's at typical only and is reported here.
      - 0.3766
      - fast_devices_slow_passives
 
+The notch bench, with the model fitted in the DAC's current, gave the
+figures in the table below (``signoff sim signoff/crossed/corners.toml
+notch -j 3`` on commit f5574c9). At slow devices with fast passives it
+gave no figure: the rated-input transient at 4 GHz failed the bench's own
+check that the last period agrees with the whole record within 2 %,
+because the tone left at the output of a deep notch is small against the
+settling that remains. That crossing's notch is not recorded on this
+design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Crossing
+     - Notch, small signal
+     - Notch, 200 mVppd
+     - Worst target
+   * - slow_cold_high
+     - 36.890 dB
+     - 33.930 dB
+     - 5 GHz
+   * - fast_hot_low
+     - 37.033 dB
+     - 29.558 dB
+     - 6 GHz and 4 GHz
+   * - fast_devices_slow_passives
+     - 36.482 dB
+     - 28.360 dB
+     - 5 GHz and 4 GHz
+   * - slow_devices_fast_passives
+     - no figure
+     - no figure
+     - tone at 4 GHz not settled
+
 The power bench's gates stopped with a timestep too small at three
 crossings on the first pass, with the larger logic of the weight reading,
 and ran at all four once a stopped run was taken again with the next
