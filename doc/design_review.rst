@@ -304,7 +304,8 @@ test or record shows it.
        the truncation error when it stops, and the power bench ran at
        every crossing. Every bench but the notch ran again at every
        crossing on the circuits with the test DAC, and the notch once the
-       model was fitted in the DAC's current.
+       model was fitted in the DAC's current; at slow devices with fast
+       passives the rated tone at 4 GHz did not settle and gave no figure.
      - power bench; tests/test_supply.py; crossed-corner record in the
        design notes, section 6
    * - DR-26
