@@ -141,20 +141,25 @@ clean:
 # ----------------------------------------------------------------------
 
 # The nominal notch bench at each corner stores the fit that the samples
-# read. Each sample's run fails while its calibrated codes are not built,
-# so the status of the sample runs is ignored and the record holds what each one
-# left; make fails with it. SAMPLES and JOBS set the size and the cores.
+# read, and at typical -20 C and 85 C the fits on which a 27 C calibration's
+# corrections are scored. A sample fails when any of its calibrated figures
+# is missing, so the status of the sample runs is ignored and the record
+# holds what each one left; make fails with it. SAMPLES and JOBS set the
+# size and the cores.
 SAMPLES       ?= 10
 JOBS          ?= 2
 MISMATCH_SEED ?= 20260
 MISMATCH_RUNS := build/signoff/mismatch_typical build/signoff/mismatch_fast
+MISMATCH_FITS := typical:27 typical:-20 typical:85 fast:-20
 
 mismatch: all
 	rm -rf $(MISMATCH_RUNS)
-	signoff sim signoff/equalizer.toml notch --corner typical --at temp=27 \
-	    --out build/signoff/mismatch_nominal_typical > build/mismatch_nominal_typical.log 2>&1
-	signoff sim signoff/equalizer.toml notch --corner fast --at temp=-20 \
-	    --out build/signoff/mismatch_nominal_fast > build/mismatch_nominal_fast.log 2>&1
+	for fit in $(MISMATCH_FITS); do \
+	    corner=$${fit%%:*}; temp=$${fit#*:}; \
+	    signoff sim signoff/equalizer.toml notch --corner $$corner --at temp=$$temp \
+	        --out build/signoff/mismatch_nominal_$${corner}_$$temp > build/mismatch_nominal_$${corner}_$$temp.log 2>&1 \
+	    || { cat build/mismatch_nominal_$${corner}_$$temp.log; exit 1; }; \
+	done
 	-signoff sim signoff/mismatch/record.toml mismatch --corner typical --at temp=27 \
 	    --samples $(SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) --out build/signoff/mismatch_typical
 	-signoff sim signoff/mismatch/record.toml mismatch --corner fast --at temp=-20 \

@@ -109,12 +109,12 @@ def error_pct(reading_steps, difference_steps, full_steps):
     return 100.0 * (reading_steps - difference_steps) / full_steps
 
 
-def replay(outputs, transfer, draws, tap, state, pairs, test=TEST_CODE):
-    """The reading that an ideal comparator gives on the operating points.
+def op_decide(outputs, transfer, draws, tap, offset=0.0):
+    """A comparator on the operating points, for reading().
 
     Each decision sees the untrimmed output less the trial code's transfer,
-    plus its own dither draw, in the order in which the bench draws them.
-    transfer runs over the codes -31..31.
+    plus the comparator's offset and its own dither draw, in the order in
+    which the bench draws them. transfer runs over the codes -31..31.
     """
     if len(transfer) != 2 * FULL_CODE + 1:
         raise MeasureError("trim transfer needs every code from %d to %d" % (-FULL_CODE, FULL_CODE))
@@ -126,11 +126,16 @@ def replay(outputs, transfer, draws, tap, state, pairs, test=TEST_CODE):
         key = (codes[tap], test_code)
         if key not in outputs:
             raise MeasureError("no operating point at tap code %d, test code %d" % key)
-        level = outputs[key] - transfer[trial + FULL_CODE] + draws[index[0]]
+        level = outputs[key] + offset - transfer[trial + FULL_CODE] + draws[index[0]]
         index[0] += 1
         return 1 if level > 0 else 0
 
-    return reading(decide, tap, state, pairs, test) / (2.0 * pairs)
+    return decide
+
+
+def replay(outputs, transfer, draws, tap, state, pairs, test=TEST_CODE):
+    """The reading that an ideal comparator gives on the operating points."""
+    return reading(op_decide(outputs, transfer, draws, tap), tap, state, pairs, test) / (2.0 * pairs)
 
 
 def lead_code(trial):
@@ -254,35 +259,53 @@ def swept_sources(prefix, codes):
     return lines
 
 
-def table_deck(header, netlist, core, tap, rows):
+def sweep_deck(header, netlist, core, swept, count, probes=()):
+    """Operating points of the core, its code buses stepped row by row.
+
+    swept maps a bus prefix (c0..c4, s, t) to its code at every row, and
+    probes adds (name, expression) columns beside the output.
+    """
     text = deck.core([0] * TAPS)
-    swept = {"c%d" % tap: [r[0] for r in rows], "s": [r[1] for r in rows], "t": [r[2] for r in rows]}
     for prefix, codes in swept.items():
+        if len(codes) != count:
+            raise MeasureError("bus %s holds %d codes for %d rows" % (prefix, len(codes), count))
         for bit, line in zip(range(5, -1, -1), swept_sources(prefix, codes)):
             held = "v%s_%d %s_%d_src 0 dc 0" % (prefix, bit, prefix, bit)
             if held not in text:
                 raise MeasureError("core deck holds no source %s" % held)
             text = text.replace(held, line)
+    names = " ".join(["row", "out"] + [name for name, _ in probes])
+    lets = "".join("let %s = %s\n" % probe for probe in probes)
     control = (".control\nset wr_singlescale\nset wr_vecnames\n"
-               "dc vindex 0 %d 1\nlet row = v(index)\nlet out = v(out_p)-v(out_n)\n"
-               "wrdata table.dat row out\n.endc\n.end\n" % (len(rows) - 1))
+               "dc vindex 0 %d 1\nlet row = v(index)\nlet out = v(out_p)-v(out_n)\n%s"
+               "wrdata table.dat %s\n.endc\n.end\n" % (count - 1, lets, names))
     return (deck.title("operating points of one reading") + deck.includes(header, netlist, core, trim.LOAD)
             + NO_DIRECT_ATTEMPT + deck.SUPPLIES + deck.driver(ac=False) + "vindex index 0 dc 0\n"
             + text + control)
 
 
-def op_table(folder, header, netlist, tap, rows):
-    """Untrimmed output of every row; KLU first, and ngspice's own solver if it stops."""
-    text = table_deck(header, netlist, trim.CORE, tap, rows)
+def table_deck(header, netlist, core, tap, rows):
+    swept = {"c%d" % tap: [r[0] for r in rows], "s": [r[1] for r in rows], "t": [r[2] for r in rows]}
+    return sweep_deck(header, netlist, core, swept, len(rows))
+
+
+def run_sweep(folder, text, count, columns=("out",)):
+    """Columns of a sweep deck's rows; KLU first, and ngspice's own solver if it stops."""
     try:
         ngspice.run(text.replace(NO_DIRECT_ATTEMPT, KLU_TABLE), folder, "table")
     except ngspice.SimulationError as err:
         if not any(stop in str(err).lower() for stop in trim.KLU_FAILURES):
             raise
         ngspice.run(text, folder, "table_sparse")
-    table = ngspice.read_table(folder / "table.dat", ["row", "out"])
-    if len(table["out"]) != len(rows) or not np.allclose(table["row"], np.arange(len(rows)), atol=1e-6):
-        raise MeasureError("operating-point sweep gave %d rows for %d" % (len(table["out"]), len(rows)))
+    table = ngspice.read_table(folder / "table.dat", ["row"] + list(columns))
+    if len(table["row"]) != count or not np.allclose(table["row"], np.arange(count), atol=1e-6):
+        raise MeasureError("operating-point sweep gave %d rows for %d" % (len(table["row"]), count))
+    return table
+
+
+def op_table(folder, header, netlist, tap, rows):
+    """Untrimmed output of every row."""
+    table = run_sweep(folder, table_deck(header, netlist, trim.CORE, tap, rows), len(rows))
     return {row: float(out) for row, out in zip(rows, table["out"])}
 
 

@@ -6,6 +6,8 @@ import csv
 import json
 import math
 import os
+import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,9 +16,14 @@ import numpy as np
 
 from benches import deck
 from benches import ngspice
-from benches.blocks import CORE, NO_DIRECT_ATTEMPT, diff, header_lines, logic_level, read_complex, wrdata
+from benches.blocks import CORE, LOAD, NO_DIRECT_ATTEMPT, diff, header_lines, logic_level, read_complex, wrdata
+from benches.calibration import (bitwise_transfer, check_transfer, input_noise, noise_deck, op_decide, run_sweep,
+                                 sweep_deck)
+from benches.calibration_reading import PAIRS, STATES, TAPS, phases, reading
 from benches.measure import MeasureError
 from benches.notch import grid, label_of
+from benches.trim_search import BITS, FULL_CODE
+from model.calibration import calibrate, corrected_model, read_readings, write_readings
 from model.fit import EqualizerModel, stored_fit
 from model.search import REFERENCE, find_codes
 
@@ -27,6 +34,134 @@ COLUMNS = ("corner", "temp_c", "seed", "codes_from", "scored_at_c", "target_ghz"
 
 # the test DAC's code pins on the core, sign first
 TEST_PORTS = "s_5 s_4 s_3 s_2 s_1 s_0"
+
+# A calibration at 27 C is also scored at the ends of the temperature
+# range, with its corrections on the nominal fit at each.
+CALIBRATION_TEMP = 27.0
+OTHER_TEMPS = (-20.0, 85.0)
+
+# Decisions of one reading: two phases of pairs, each pair two searches
+DECISIONS = 2 * 2 * PAIRS * (BITS + 1)
+
+# The comparator's preamplifier inverts: pre_a falls when in_p rises
+PREAMP = ("cmp", "v(xcore.xcmp.pre_a)-v(xcore.xcmp.pre_b)")
+ZERO_CODES = (0,) * TAPS
+
+
+# ----------------------------------------------------------------------
+# Readings from operating points
+# ----------------------------------------------------------------------
+
+def reading_rows():
+    """(tap codes, test code, trim code) of every operating point of the 55 readings, in sweep order.
+
+    The trim DAC's one-bit codes come first, then each tap's states at plus
+    and minus the test code, other taps at code 0.
+    """
+    rows = [(ZERO_CODES, 0, 0)]
+    for bit in range(BITS):
+        rows += [(ZERO_CODES, 0, 1 << bit), (ZERO_CODES, 0, -(1 << bit))]
+    for tap in range(TAPS):
+        for state in range(len(STATES)):
+            for tap_code, test in phases(state):
+                codes = list(ZERO_CODES)
+                codes[tap] = tap_code
+                for key in ((tuple(codes), test, 0), (tuple(codes), -test, 0)):
+                    if key not in rows:
+                        rows.append(key)
+    return rows
+
+
+def checked_table(points):
+    """The table's untrimmed outputs, failing on a missing or non-finite row."""
+    for row in reading_rows():
+        if row not in points:
+            raise MeasureError("no operating point at tap codes %s, test code %d, trim code %d" % row)
+        if not np.isfinite(points[row]):
+            raise MeasureError("operating point at tap codes %s, test code %d, trim code %d is not a number" % row)
+    return points
+
+
+def ruler(points):
+    """The sample's own trim transfer over codes -31..31, from its one-bit codes."""
+    zero = points[(ZERO_CODES, 0, 0)]
+    bits = {}
+    for bit in range(BITS):
+        for code in (1 << bit, -(1 << bit)):
+            bits[code] = zero - points[(ZERO_CODES, 0, code)]
+    transfer = bitwise_transfer(bits)
+    check_transfer(list(range(-FULL_CODE, FULL_CODE + 1)), transfer)
+    return transfer
+
+
+def tap_outputs(points, tap):
+    """Untrimmed output of one tap's rows, keyed (tap code, test code)."""
+    outputs = {}
+    for (codes, test, trim_code), value in points.items():
+        others = [c for k, c in enumerate(codes) if k != tap]
+        if trim_code == 0 and not any(others):
+            outputs[(codes[tap], test)] = value
+    return outputs
+
+
+def sample_readings(points, offset, sigma, seed, pairs=PAIRS):
+    """The 55 readings of a sample, as the logic's sequence takes them on its operating points.
+
+    offset is the comparator's input offset and sigma its rms noise, both
+    in volts. The dither is drawn reading by reading, tap 0 state 0 first.
+    """
+    checked_table(points)
+    if not (np.isfinite(offset) and np.isfinite(sigma) and sigma >= 0):
+        raise MeasureError("comparator offset %g V or noise %g V is not usable" % (offset, sigma))
+    transfer = ruler(points)
+    generator = np.random.default_rng(seed)
+    readings = {}
+    for tap in range(TAPS):
+        outputs = tap_outputs(points, tap)
+        for state in range(len(STATES)):
+            draws = generator.normal(0.0, sigma, 2 * 2 * pairs * (BITS + 1))
+            readings[(tap, state)] = reading(op_decide(outputs, transfer, draws, tap, offset), tap, state, pairs)
+    return readings
+
+
+def comparator_offset(outputs, preamp, gain):
+    """The comparator's input offset, from its preamplifier's output at the quietest row.
+
+    The latch's own offset, divided by the preamplifier's gain, is left out.
+    """
+    outputs, preamp = np.asarray(outputs, dtype=float), np.asarray(preamp, dtype=float)
+    if outputs.shape != preamp.shape or not outputs.size:
+        raise MeasureError("preamplifier column does not match the output column")
+    if not (np.all(np.isfinite(outputs)) and np.all(np.isfinite(preamp)) and np.isfinite(gain) and gain > 1):
+        raise MeasureError("preamplifier output or gain is not usable")
+    quiet = int(np.argmin(np.abs(outputs)))
+    return float(-preamp[quiet] / gain - outputs[quiet])
+
+
+def sample_table(folder, header, netlist):
+    """Operating points of every reading row, and the comparator's offset and noise."""
+    log = ngspice.run(noise_deck(header, netlist), folder, "noise")
+    sigma = input_noise(log)
+    gain = ngspice.figures(log)["gain"]
+
+    rows = reading_rows()
+    swept = {"c%d" % k: [codes[k] for codes, _, _ in rows] for k in range(TAPS)}
+    swept["s"] = [test for _, test, _ in rows]
+    swept["t"] = [trim_code for _, _, trim_code in rows]
+    text = sweep_deck(header, netlist, CORE, swept, len(rows), probes=(PREAMP,))
+    table = run_sweep(folder, text, len(rows), columns=("out", "cmp"))
+    points = {row: float(out) for row, out in zip(rows, table["out"])}
+    return points, comparator_offset(table["out"], table["cmp"], gain), sigma
+
+
+def header_at(folder, header, temp):
+    """A copy of the sample's header at another temperature, its mismatch seed unchanged."""
+    text, count = re.subn(r"^\.temp\s+\S+\s*$", ".temp %g" % temp, Path(header).read_text(), flags=re.MULTILINE)
+    if count != 1:
+        raise MeasureError("the sample's header holds %d .temp lines, not one" % count)
+    path = folder / ("header_%gC.spice" % temp)
+    path.write_text(text)
+    return path
 
 
 # ----------------------------------------------------------------------
@@ -66,6 +201,21 @@ def notch_runs(folder, includes, plan):
     return depths
 
 
+def temp_label(temp):
+    return ("minus%g" % -temp if temp < 0 else "%g" % temp) + "c"
+
+
+def calibrated_codes(model, part):
+    corrected = corrected_model(model, part)
+    return {target: find_codes(corrected, target)[0] for target in TARGETS}
+
+
+def sample_row(corner, temp, seed, source, scored, target, codes, depth, note=""):
+    return {"corner": corner, "temp_c": temp, "seed": seed, "codes_from": source, "scored_at_c": scored,
+            "target_ghz": target / 1e9, "codes": " ".join(map(str, codes)) if codes else "",
+            "notch_db": "" if depth is None else round(depth, 3), "note": note}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/mismatch")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -74,34 +224,82 @@ def main():
         raise MeasureError("SIGNOFF_CORNER and SIGNOFF_TEMP must name the sample's corner")
     temp = float(temp)
     seed = os.environ.get("SIGNOFF_SEED", "")
+    if not seed.isdigit():
+        raise MeasureError("SIGNOFF_SEED must be the sample's seed, not '%s'" % seed)
+    header, netlist = ngspice.header_and_netlist()
     includes = header_lines(folder)
     nominal = EqualizerModel.load(stored_fit(corner, temp))
 
+    # calibration from the sample's operating points
+    part, note = None, ""
+    if not has_test_dac():
+        note = "not run: the core has no test DAC for the weight readings"
+    else:
+        try:
+            points, offset, sigma = sample_table(folder, header, netlist)
+            write_readings(folder / "readings.txt", corner, temp,
+                           sample_readings(points, offset, sigma, int(seed)))
+            read_corner, read_temp, readings = read_readings(folder / "readings.txt")
+            part, rms = calibrate(nominal, readings)
+            print("comparator_offset_mv = %.4f" % (offset * 1e3))
+            print("comparator_noise_uv = %.1f" % (sigma * 1e6))
+            print("readings_rms_counts = %.2f" % rms)
+            print("path gains (tap 0 to 4): %s" % " ".join("%.4f" % p for p in part.path))
+        except (MeasureError, ngspice.SimulationError) as err:
+            note = "not run: %s" % err
+
+    # whole-circuit AC at the temperature of use
     plan = []
     for target in TARGETS:
-        codes, _ = find_codes(nominal, target)
-        plan.append(("nominal_%s" % label_of(target), target, codes))
+        plan.append(("nominal_%s" % label_of(target), target, find_codes(nominal, target)[0]))
+    if part is not None:
+        codes = calibrated_codes(nominal, part)
+        for target in TARGETS:
+            plan.append(("calibrated_%s" % label_of(target), target, codes[target]))
     depths = notch_runs(folder, includes, plan)
     rows = []
     for name, target, codes in plan:
         print("notch_%s_db = %.3f" % (name, depths[name]))
-        rows.append({"corner": corner, "temp_c": temp, "seed": seed, "codes_from": "nominal fit",
-                     "scored_at_c": temp, "target_ghz": target / 1e9, "codes": " ".join(map(str, codes)),
-                     "notch_db": round(depths[name], 3), "note": ""})
-    print("notch_nominal_db = %.3f" % min(depths.values()))
-
-    # the sample's readings from its operating points are still to be built
-    if has_test_dac():
-        note = "not run: the sample's readings from its operating points are not built yet"
+        source = "nominal fit" if name.startswith("nominal") else "calibration"
+        rows.append(sample_row(corner, temp, seed, source, temp, target, codes, depths[name]))
+    print("notch_nominal_db = %.3f" % min(depths[name] for name, _, _ in plan[:len(TARGETS)]))
+    if part is None:
+        print("calibration: %s" % note)
+        rows += [sample_row(corner, temp, seed, "calibration", temp, t, None, None, note) for t in TARGETS]
     else:
-        note = "not run: the core has no test DAC for the weight readings"
-    print("calibration: %s" % note)
-    for target in TARGETS:
-        rows.append({"corner": corner, "temp_c": temp, "seed": seed, "codes_from": "calibration",
-                     "scored_at_c": temp, "target_ghz": target / 1e9, "codes": "", "notch_db": "",
-                     "note": note})
+        print("notch_calibrated_db = %.3f" % min(depths[name] for name, _, _ in plan[len(TARGETS):]))
+
+    # a 27 C calibration at the ends of the range
+    complete = part is not None
+    if temp == CALIBRATION_TEMP:
+        for other in OTHER_TEMPS:
+            source = "calibration at %g C" % temp
+            try:
+                if part is None:
+                    raise MeasureError(note[len("not run: "):])
+                path = stored_fit(corner, other)
+                if not path.is_file():
+                    raise MeasureError("no nominal fit for %s at %g C (notch bench at that temperature)"
+                                       % (corner, other))
+                codes = calibrated_codes(EqualizerModel.load(path), part)
+                moved = deck.includes(header_at(folder, header, other), netlist, CORE, LOAD)
+                plan = [("calibrated_%s_at_%s" % (label_of(t), temp_label(other)), t, codes[t]) for t in TARGETS]
+                depths = notch_runs(folder, moved, plan)
+            except (MeasureError, ngspice.SimulationError) as err:
+                complete = False
+                print("calibration at %g C scored at %g C: not run: %s" % (temp, other, err))
+                rows += [sample_row(corner, temp, seed, source, other, t, None, None, "not run: %s" % err)
+                         for t in TARGETS]
+                continue
+            for name, target, codes in plan:
+                print("notch_%s_db = %.3f" % (name, depths[name]))
+                rows.append(sample_row(corner, temp, seed, source, other, target, codes, depths[name]))
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    print("cpu_minutes = %.2f" % (used / 60))
     (folder / "mismatch.json").write_text(json.dumps(rows, indent=1))
-    sys.exit(1)
+    if not complete:
+        sys.exit(1)
 
 
 # ----------------------------------------------------------------------
