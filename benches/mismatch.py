@@ -338,8 +338,8 @@ def record(files, output=RECORD):
         depths = [r["notch_db"] for r in rows if (r["corner"], r["temp_c"], r["codes_from"], r["scored_at_c"],
                                                   r["target_ghz"]) == (corner, temp, source, scored, target)
                   and r["notch_db"] != ""]
-        count = sum(1 for r in rows if (r["corner"], r["temp_c"], r["codes_from"], r["target_ghz"])
-                    == (corner, temp, source, target))
+        count = sum(1 for r in rows if (r["corner"], r["temp_c"], r["codes_from"], r["scored_at_c"], r["target_ghz"])
+                    == (corner, temp, source, scored, target))
         for label, value in (("median", median(depths)), ("worst", min(depths) if depths else math.nan)):
             summary.append({"corner": corner, "temp_c": temp, "seed": label, "codes_from": source,
                             "scored_at_c": scored, "target_ghz": target, "codes": "",

@@ -152,3 +152,28 @@ def test_header_without_temperature_fails(tmp_path):
     header.write_text("* typical\n.option seed=3\n")
     with pytest.raises(MeasureError, match=".temp"):
         header_at(tmp_path, header, 85.0)
+
+
+# ----------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------
+
+def test_record_counts_each_scoring_temperature(tmp_path):
+    from benches.mismatch import record, sample_row
+    rows = [sample_row("typical", 27.0, "1", "calibration at 27 C", -20.0, 4e9, [31, -12, -31, -23, 31], 9.5),
+            sample_row("typical", 27.0, "1", "calibration at 27 C", 85.0, 4e9, None, None, "not run: no fit"),
+            sample_row("typical", 27.0, "2", "calibration at 27 C", -20.0, 4e9, [31, -12, -31, -23, 31], 12.5)]
+    (tmp_path / "one.json").write_text(__import__("json").dumps(rows))
+    output = tmp_path / "record.csv"
+    record([tmp_path / "one.json"], output)
+    text = output.read_text()
+    assert "median,calibration at 27 C,-20.0,4.0,,11.0,2 of 2 samples" in text
+    assert "worst,calibration at 27 C,-20.0,4.0,,9.5,2 of 2 samples" in text
+    assert "median,calibration at 27 C,85.0,4.0,,,0 of 1 samples" in text
+
+
+def test_record_of_a_garbled_file_fails(tmp_path):
+    from benches.mismatch import record
+    (tmp_path / "bad.json").write_text("{not json")
+    with pytest.raises(MeasureError):
+        record([tmp_path / "bad.json"], tmp_path / "record.csv")
