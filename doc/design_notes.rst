@@ -699,6 +699,32 @@ bench.
    down to -1, and the row holds each tap's fitted full-weight response up
    to 6 GHz within 0.2 dB of the median, where the faulty tap 0 lies 2.9 dB
    off and the clean taps at most 0.025 dB.
+
+8.7 Calibrated codes of a mismatch sample
+   The record failed every sample on purpose while the calibrated codes
+   were missing. Each sample now takes its 55 readings through the shared
+   sequence's arithmetic on 113 operating points of its own whole core, run
+   in one DC sweep with KLU and noopiter. The sweep holds the all-zero row,
+   the trim DAC's ten one-bit codes, and every tap at code 0 and at each of
+   its ten one-bit codes with the test DAC at plus and minus 31, the other
+   taps at code 0. The sample's trim transfer is built from its one-bit
+   codes as in the reading bench. The comparator's offset is the
+   preamplifier's differential output at the row nearest zero, divided by
+   the preamplifier's gain from the .noise run, so the latch's own offset
+   is left out. The dither is the comparator's noise from the same run,
+   drawn reading by reading from numpy's default_rng seeded with the
+   sample's seed. The readings are written in the table format of
+   ``make codes CALIBRATION=`` and read back through it, and the nominal
+   fit corrected by them gives the codes that the sample's whole-circuit AC
+   scores beside the nominal ones.
+
+   A 27 C calibration is also scored at -20 C and 85 C. Its corrections
+   (DAC currents and path gains) are laid on the nominal fit of the same
+   corner at that temperature, which ``make mismatch`` stores by running the
+   notch bench at typical -20 C and 85 C before the samples. The sample's
+   AC runs there use a copy of its header with only the .temp line changed,
+   so the seed keeps its mismatch draws. A missing fit leaves those rows
+   empty with the reason, and fails the sample.
 =======
 9 Test DAC and weight reading
 =============================
