@@ -731,25 +731,27 @@ bench.
    left 7.1, 10.9 and 14.3 dB at 4, 5 and 6 GHz, against 11.7, 17.5 and
    24.1 dB with the nominal codes, while the corrected model predicted 33.1,
    40.9 and 52.4 dB for its own codes. Its readings matched the model to
-   4.4 counts rms. Against the operating-point difference that each one
-   measures, on the same ruler and offset, the readings erred by 6.8
-   counts rms and 14 at most, and a tap's reading at bit 16 is about 300
-   counts.
+   4.4 counts rms, where a tap's reading at bit 16 is about 300 counts.
 
-   The sample's operating points were then replayed by hand without new
-   operating points, with 256 dithered pairs a reading in place of 16, and
-   the fit was given the readings scaled back to 16 pairs. They matched the
-   model to 1.4 counts rms, and the path gains stayed within 0.03 of the
-   16-pair fit (0.93 to 1.10). The codes of that fit, scored by the same
-   whole-circuit AC, left 10.4, 13.3 and 15.0 dB, still below the nominal
-   codes, against a predicted 33.7, 43.4 and 42.3 dB. The dither that the
-   model assumes (0.303 of a trim step) against the sample's own (419 uV
-   over a 1.333 mV step, 0.315) changed no code at 5 and 6 GHz and gained
-   0.25 dB at 4 GHz. The reading noise is therefore not the main cause. The
-   corrected model misplaces weights near full code, where every notch code
-   of this sample lies, although it matches the single-bit readings, which
-   agrees with 8.4. Readings of codes near full weight are the next step,
-   and the shared sequence is unchanged here.
+   The sample's operating-point table was then taken further by one-off
+   scripts kept outside the project, on the bench code of commit 92b19a0.
+   Against the operating-point difference that each reading measures, on
+   the same ruler and offset, the readings erred by 6.8 counts rms and 14
+   at most. Replayed with 256 dithered pairs a reading in place of 16 and
+   scaled back to 16 pairs, the readings matched the model to 1.4 counts
+   rms, and the path gains stayed within 0.03 of the 16-pair fit (0.93 to
+   1.10). The codes of that fit, scored by the same whole-circuit AC, left
+   10.4, 13.3 and 15.0 dB, still below the nominal codes, against a
+   predicted 33.7, 43.4 and 42.3 dB. The dither that the model assumes
+   (0.303 of a trim step) against the sample's own (419 uV over a 1.333 mV
+   step, 0.315) changed no code at 5 and 6 GHz and gained 0.25 dB at 4 GHz.
+   The reading noise is therefore not the main cause. The corrected model
+   misplaces weights near full code, where every notch code of this sample
+   lies, although it matches the single-bit readings, which agrees with
+   8.4. Readings of codes near full weight are the next step, and the
+   shared sequence is unchanged here.
+
+
 =======
 9 Test DAC and weight reading
 =============================
