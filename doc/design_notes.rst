@@ -751,6 +751,16 @@ bench.
    8.4. Readings of codes near full weight are the next step, and the
    shared sequence is unchanged here.
 
+8.9 A 27 C calibration at -20 C on the first sample
+   The same sample's 27 C readings were laid on the nominal fit at typical
+   -20 C (notch bench at typical -20 C, stopped once it had stored its fit)
+   and scored by the sample's whole-circuit AC at -20 C, through the
+   record's own functions called from a one-off script on commit 763af00.
+   They left 0.9, 5.9 and 10.5 dB at 4, 5 and 6 GHz, and the nominal codes
+   of the -20 C fit 3.7, 9.9 and 17.4 dB. Both are below the sample's
+   figures at 27 C, and the calibration again loses to the nominal codes.
+   The record's own run at -20 C and 85 C is not made yet.
+
 
 =======
 9 Test DAC and weight reading
