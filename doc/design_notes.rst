@@ -802,7 +802,69 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    down to -1, and the row holds each tap's fitted full-weight response up
    to 6 GHz within 0.2 dB of the median, where the faulty tap 0 lies 2.9 dB
    off and the clean taps at most 0.025 dB.
-=======
+
+8.7 Calibrated codes of a mismatch sample
+   The record failed every sample on purpose while the calibrated codes
+   were missing. Each sample now takes its 55 readings through the shared
+   sequence's arithmetic on 113 operating points of its own whole core, run
+   in one DC sweep with KLU and noopiter. The sweep holds the all-zero row,
+   the trim DAC's ten one-bit codes, and every tap at code 0 and at each of
+   its ten one-bit codes with the test DAC at plus and minus 31, the other
+   taps at code 0. The sample's trim transfer is built from its one-bit
+   codes as in the reading bench. The comparator's offset is the
+   preamplifier's differential output at the row nearest zero, divided by
+   the preamplifier's gain from the .noise run, so the latch's own offset
+   is left out. The dither is the comparator's noise from the same run,
+   drawn reading by reading from numpy's default_rng seeded with the
+   sample's seed. The readings are written in the table format of
+   ``make codes CALIBRATION=`` and read back through it, and the nominal
+   fit corrected by them gives the codes that the sample's whole-circuit AC
+   scores beside the nominal ones.
+
+   A 27 C calibration is also scored at -20 C and 85 C. Its corrections
+   (DAC currents and path gains) are laid on the nominal fit of the same
+   corner at that temperature, which ``make mismatch`` stores by running the
+   notch bench at typical -20 C and 85 C before the samples. The sample's
+   AC runs there use a copy of its header with only the .temp line changed,
+   so the seed keeps its mismatch draws. A missing fit leaves those rows
+   empty with the reason, and fails the sample.
+
+8.8 Calibrated codes deepen no notch of the first sample
+   On sample 202600002 at typical 27 C (commit aef93b9) the calibrated codes
+   left 7.1, 10.9 and 14.3 dB at 4, 5 and 6 GHz, against 11.7, 17.5 and
+   24.1 dB with the nominal codes, while the corrected model predicted 33.1,
+   40.9 and 52.4 dB for its own codes. Its readings matched the model to
+   4.4 counts rms, where a tap's reading at bit 16 is about 300 counts.
+
+   The sample's operating-point table was then taken further by one-off
+   scripts kept outside the project, on the bench code of commit 92b19a0.
+   Against the operating-point difference that each reading measures, on
+   the same ruler and offset, the readings erred by 6.8 counts rms and 14
+   at most. Replayed with 256 dithered pairs a reading in place of 16 and
+   scaled back to 16 pairs, the readings matched the model to 1.4 counts
+   rms, and the path gains stayed within 0.03 of the 16-pair fit (0.93 to
+   1.10). The codes of that fit, scored by the same whole-circuit AC, left
+   10.4, 13.3 and 15.0 dB, still below the nominal codes, against a
+   predicted 33.7, 43.4 and 42.3 dB. The dither that the model assumes
+   (0.303 of a trim step) against the sample's own (419 uV over a 1.333 mV
+   step, 0.315) changed no code at 5 and 6 GHz and gained 0.25 dB at 4 GHz.
+   The reading noise is therefore not the main cause. The corrected model
+   misplaces weights near full code, where every notch code of this sample
+   lies, although it matches the single-bit readings, which agrees with
+   8.4. Readings of codes near full weight are the next step, and the
+   shared sequence is unchanged here.
+
+8.9 A 27 C calibration at -20 C on the first sample
+   The same sample's 27 C readings were laid on the nominal fit at typical
+   -20 C (notch bench at typical -20 C, stopped once it had stored its fit)
+   and scored by the sample's whole-circuit AC at -20 C, through the
+   record's own functions called from a one-off script on commit 763af00.
+   They left 0.9, 5.9 and 10.5 dB at 4, 5 and 6 GHz, and the nominal codes
+   of the -20 C fit 3.7, 9.9 and 17.4 dB. Both are below the sample's
+   figures at 27 C, and the calibration again loses to the nominal codes.
+   The record's own run at -20 C and 85 C is not made yet.
+
+
 9 Test DAC and weight reading
 =============================
 
