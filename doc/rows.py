@@ -41,6 +41,8 @@ NETLIST = {
     "logic_hold_slack":           "routed gate netlist",
     "logic_route":                "routed layout",
     "comparator_decisions":       "schematic comparator and bias",
+    "calibration_reading_error":  EXTRACTED + ", logic timing",
+    "tap_response_agreement":     "Python fit of the schematic taps",
     "line_step_overshoot":        "extracted line alone",
 }
 
