@@ -1022,3 +1022,16 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    and 244.89 mW at typical as before (``signoff sim
    signoff/crossed/corners.toml power --corner fast_hot_low`` and
    ``signoff sim signoff/equalizer.toml power --corner typical``).
+
+11.4 Wake run over its limit at slow
+   In the clean-clone CI run of 5edeb3c the wake bench at slow lost its
+   run to the 20-minute limit. Its first settings (the raised charge floor)
+   stopped with a timestep too small on the limiting-amplifier load's npn at
+   1.672 us, after 6.5 minutes, and the retry with ngspice's own floor runs
+   the whole 2.7 us transient again, which takes 11 to 12 minutes with
+   CI's load beside it (typical and fast took 12.2 and 11.0 minutes in the
+   same run). The first settings ran through at slow before the test DAC
+   and the larger logic were added. The wake bench's limit is now 30
+   minutes, so DR-20's aim that every run finishes within half of its
+   limit is no longer met by this bench. The cause of the stop at slow has
+   not been found yet.

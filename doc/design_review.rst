@@ -237,10 +237,12 @@ test shows it.
        558, every operating point lowers gmin by 3 a step, and the two
        configurations run side by side. The trim transient runs on KLU
        and the notch and model decks skip the direct Newton attempt.
-       Every run now finishes within half of its limit (longest 9.8
-       minutes), but CI took 2794 s (2f54014) with the model and flow
-       benches and the faults, over the 30 minutes asked (design notes 5.7
-       and 7.15); this fix is not complete.
+       Every run finished within half of its limit at 2f54014 (longest
+       9.8 minutes), but CI took 2794 s with the model and flow benches
+       and the faults, over the 30 minutes asked (design notes 5.7 and
+       7.15). Since the test DAC and the weight reading, a wake run at slow
+       can need its retry and more than 20 minutes, so its limit is 30
+       minutes (design notes 11.4); this fix is not complete.
      - CI wall time and the table of bench CPU minutes in the README
 
 5 Review of the built specification
