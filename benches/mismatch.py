@@ -21,7 +21,7 @@ from benches.calibration import (bitwise_transfer, check_transfer, input_noise, 
                                  sweep_deck)
 from benches.calibration_reading import PAIRS, STATES, TAPS, phases, reading
 from benches.measure import MeasureError
-from benches.notch import grid, label_of
+from benches.notch import grid, grid_points, label_of
 from benches.trim_search import BITS, FULL_CODE
 from model.calibration import calibrate, corrected_model, read_readings, write_readings
 from model.fit import EqualizerModel, stored_fit
@@ -192,11 +192,7 @@ def notch_runs(folder, includes, plan):
     depths = {}
     for name, target, _ in plan:
         freq, data = read_complex(folder / ("%s_sweep.dat" % name), ["h"])
-        exact = {}
-        for f, i in indices[name].items():
-            if i >= freq.size or abs(freq[i] - f) > 1.0:
-                raise MeasureError("AC grid of %s misses %g Hz" % (name, f))
-            exact[f] = data["h"][i]
+        exact = grid_points(freq, data["h"], indices[name], name)
         depths[name] = float(20 * np.log10(abs(exact[REFERENCE]) / abs(exact[target])))
     return depths
 

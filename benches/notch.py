@@ -52,6 +52,16 @@ def grid(target):
     return start, step, points, {REFERENCE: 2, target: 2 + count}
 
 
+def grid_points(freq, response, indices, name):
+    """The response at each exact grid frequency, by its index in the sweep."""
+    exact = {}
+    for f, i in indices.items():
+        if i >= freq.size or abs(freq[i] - f) > 1.0:
+            raise MeasureError("AC grid of %s misses %g Hz" % (name, f))
+        exact[f] = response[i]
+    return exact
+
+
 def rated_driver(amplitude, frequency):
     """Differential driver, 50 ohm a side, with an AC value and a tone for transients."""
     return """
@@ -113,11 +123,7 @@ def whole_circuit(folder, includes, plan, pins):
     results = {}
     for name, target, codes in plan:
         freq, data = read_complex(folder / ("%s_sweep.dat" % name), ["h"])
-        exact = {}
-        for f, i in indices[name].items():
-            if i >= freq.size or abs(freq[i] - f) > 1.0:
-                raise MeasureError("AC grid of %s misses %g Hz" % (name, f))
-            exact[f] = data["h"][i]
+        exact = grid_points(freq, data["h"], indices[name], name)
         rated = {f: tone_gain(folder / ("%s_%s.dat" % (name, kind)), f)
                  for kind, f in (("reference", REFERENCE), ("target", target))}
         noise = ngspice.read_table(folder / ("%s_noise.dat" % name), ["frequency", "onoise_spectrum"])

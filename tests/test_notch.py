@@ -102,3 +102,14 @@ def test_tone_record_too_short_or_missing_fails(tmp_path):
         tone_gain(tone_file(tmp_path / "a.dat", 4e9, 0.02, end=0.8e-9), 4e9)
     with pytest.raises(SimulationError):
         tone_gain(tmp_path / "missing.dat", 4e9)
+
+
+def test_grid_points_take_each_exact_frequency_and_fail_off_grid():
+    from benches.notch import grid_points
+    freq = np.array([100e6, 300e6, 4e9])
+    response = np.array([1.0, 2.0, 3.0])
+    assert grid_points(freq, response, {300e6: 1, 4e9: 2}, "x") == {300e6: 2.0, 4e9: 3.0}
+    with pytest.raises(MeasureError):
+        grid_points(freq, response, {300e6: 2}, "x")
+    with pytest.raises(MeasureError):
+        grid_points(freq, response, {300e6: 3}, "x")
