@@ -142,14 +142,15 @@ clean:
 
 # The nominal notch bench at each corner stores the fit that the samples
 # read, and at typical -20 C and 85 C the fits on which a 27 C calibration's
-# corrections are scored. The notch bench's status is ignored, because the
-# typical-only rows are judged at the fast corner too when the corner is
-# forced, and each stored fit is checked instead. A sample fails when any
-# of its calibrated figures is missing, so the status of the sample runs is
-# ignored and the record holds what each one left; make fails with it.
+# corrections are scored. The four run at once. The notch bench's status is
+# ignored, because the typical-only rows are judged at the fast corner too
+# when the corner is forced, and each stored fit is checked instead. A
+# sample fails when any of its calibrated figures is missing, so the status
+# of the sample runs is ignored and the record holds what each one left;
+# make fails with it. The two corners' samples run at once, JOBS each.
 # SAMPLES and JOBS set the size and the cores.
 SAMPLES       ?= 10
-JOBS          ?= 2
+JOBS          ?= 4
 MISMATCH_SEED ?= 20260
 MISMATCH_RUNS := build/signoff/mismatch_typical build/signoff/mismatch_fast
 MISMATCH_FITS := typical:27 typical:-20 typical:85 fast:-20
@@ -160,14 +161,20 @@ mismatch: all
 	    corner=$${fit%%:*}; temp=$${fit#*:}; \
 	    rm -f build/model/fits/$${corner}_$${temp}C.json; \
 	    signoff sim signoff/equalizer.toml notch --corner $$corner --at temp=$$temp \
-	        --out build/signoff/mismatch_nominal_$${corner}_$$temp > build/mismatch_nominal_$${corner}_$$temp.log 2>&1; \
+	        --out build/signoff/mismatch_nominal_$${corner}_$$temp > build/mismatch_nominal_$${corner}_$$temp.log 2>&1 & \
+	done; wait
+	for fit in $(MISMATCH_FITS); do \
+	    corner=$${fit%%:*}; temp=$${fit#*:}; \
 	    test -f build/model/fits/$${corner}_$${temp}C.json \
 	        || { cat build/mismatch_nominal_$${corner}_$$temp.log; exit 1; }; \
 	done
-	-signoff sim signoff/mismatch/record.toml mismatch --corner typical --at temp=27 \
-	    --samples $(SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) --out build/signoff/mismatch_typical
-	-signoff sim signoff/mismatch/record.toml mismatch --corner fast --at temp=-20 \
-	    --samples $(SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) --out build/signoff/mismatch_fast
+	signoff sim signoff/mismatch/record.toml mismatch --corner typical --at temp=27 \
+	    --samples $(SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) --out build/signoff/mismatch_typical \
+	    > build/mismatch_typical.log 2>&1 & \
+	signoff sim signoff/mismatch/record.toml mismatch --corner fast --at temp=-20 \
+	    --samples $(SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) --out build/signoff/mismatch_fast \
+	    > build/mismatch_fast.log 2>&1 & \
+	wait; cat build/mismatch_typical.log build/mismatch_fast.log
 	$(PYTHON) -m benches.mismatch record build/signoff/mismatch_typical/spec/mismatch/*/mismatch.json \
 	    build/signoff/mismatch_fast/spec/mismatch/*/mismatch.json
 

@@ -10,9 +10,10 @@ import numpy as np
 
 from benches import deck
 from benches import ngspice
+from benches.calibration_reading import TEST_CODE
 from benches.measure import MeasureError
-from model.fit import (DC_STATES, FULL_CODE, TAPS, Currents, alone_gains, build_model, fit_loading,
-                       gain_spread, response_spread_db, stored_fit)
+from model.fit import (DC_STATES, FULL_CODE, READING_CODE, TAPS, Currents, alone_gains, build_model, fit_loading,
+                       gain_spread, reading_levels, response_spread_db, stored_fit)
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "circuits" / "equalizer_core.sp"
@@ -79,11 +80,33 @@ def logic_level():
 # Line
 # ----------------------------------------------------------------------
 
+def reading_steps(vdig):
+    """Control lines of the operating points that a weight reading sees on the nominal circuit.
+
+    With the test DAC at plus its code, the core's output with every tap at
+    code 0 and with each tap alone at READING_CODE, and tap point 0's
+    level. The line's operating points give it about 4 % more gain a
+    stage than its AC fit at DC (design notes 8.10), and the taps see the
+    test DAC's step at up to 72 mV, so the readings' levels are measured
+    here rather than taken from the AC fit.
+    """
+    lines = deck.alter_code("s", TEST_CODE, vdig)
+    lines += ("op\nlet reading_tap0 = v(xcore.tap0_p)-v(xcore.tap0_n)\nlet reading_zero = v(out_p)-v(out_n)\n"
+              "echo \"reading_tap0 = $&reading_tap0\"\necho \"reading_zero = $&reading_zero\"\n")
+    for k in range(TAPS):
+        lines += deck.alter_code("c%d" % k, READING_CODE, vdig)
+        lines += ("op\nlet reading_out{k} = v(out_p)-v(out_n)\necho \"reading_out{k} = $&reading_out{k}\"\n"
+                  .format(k=k))
+        lines += deck.alter_code("c%d" % k, 0, vdig)
+    return lines
+
+
 def line_response(folder, includes):
     """Input to every tap point and to the pins, with all taps at code 0 as loads.
 
     The tap-point levels come from the operating point that the AC run
-    keeps, so the line costs one operating point.
+    keeps, so the line costs one operating point, and six more give the
+    readings' levels (reading_steps).
     """
     points = [("tap%d" % k, diff("xcore.tap%d" % k)) for k in range(TAPS)] + [("pins", diff("in"))]
     write, _ = wrdata("line.dat", points)
@@ -93,16 +116,17 @@ def line_response(folder, includes):
     text = (deck.title("line response") + includes + deck.SUPPLIES + deck.driver()
             + deck.core([0] * TAPS) + ".option keepopinfo\n" + NO_DIRECT_ATTEMPT
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
-            + SWEEP + "\n" + write + "setplot op1\n" + levels + ".endc\n.end\n")
+            + SWEEP + "\n" + write + "setplot op1\n" + levels + reading_steps(logic_level())
+            + ".endc\n.end\n")
     log = ngspice.run(text, folder, "line")
     figures = ngspice.figures(log)
     levels = {}
-    for k in range(TAPS):
-        for side in "pn":
-            key = "dc_tap%d_%s" % (k, side)
-            if key not in figures:
-                raise ngspice.SimulationError("line run gave no %s" % key)
-            levels[key] = figures[key]
+    keys = ["dc_tap%d_%s" % (k, side) for k in range(TAPS) for side in "pn"]
+    keys += ["reading_tap0", "reading_zero"] + ["reading_out%d" % k for k in range(TAPS)]
+    for key in keys:
+        if key not in figures:
+            raise ngspice.SimulationError("line run gave no %s" % key)
+        levels[key] = figures[key]
     freq, data = read_complex(folder / "line.dat", [label for label, _ in points])
     return freq, [data["tap%d" % k] for k in range(TAPS)], data["pins"], levels
 
@@ -270,6 +294,9 @@ def fitted_model(folder, includes):
     line_freq, points, _, levels = line
     tap_data, loading = tap_responses(folder, includes, levels)
     model, fit_error, residue = build_model(line_freq, points, tap_data, mirror=nominal_circuit())
+    model.reading_levels = reading_levels(model, levels["reading_tap0"], levels["reading_zero"],
+                                          [levels["reading_out%d" % k] for k in range(TAPS)])
+    print("reading_levels = %s" % " ".join("%.5f" % v for v in model.reading_levels))
     print("tap_loading = %.3e" % loading)
     for k in range(TAPS):
         print("dc_gain_tap%d = %.5f" % (k, model.dc_gain[k]))

@@ -13,6 +13,12 @@ PAIRS = 16
 FRACTION_BITS = 5
 TEST_CODE = 31
 
+# The link's software starts each tap and state this many times and
+# averages the results: sixteen readings of sixteen pairs hold the noise of
+# one reading of 256 pairs, where one reading's noise of about 4 counts
+# (1.5 % of the largest bit) would carry into every code near full weight.
+REPEATS = 16
+
 # logic timing, in clock cycles
 STATE_SETTLE_CYCLES = 8
 DECISION_CYCLES = 3
@@ -77,3 +83,8 @@ def reading_cycles(pairs=PAIRS):
     """Clock cycles of one reading: two phases, each a settle and its pairs."""
     search_cycles = (BITS + 1) * DECISION_CYCLES
     return 2 * (STATE_SETTLE_CYCLES + 2 * pairs * search_cycles)
+
+
+def calibration_time(repeats=REPEATS):
+    """Seconds of a whole calibration: every tap and state, each read repeats times."""
+    return TAPS * len(STATES) * repeats * reading_cycles() * CLOCK_PERIOD

@@ -19,7 +19,7 @@ from benches import ngspice
 from benches.blocks import CORE, LOAD, NO_DIRECT_ATTEMPT, diff, header_lines, logic_level, read_complex, wrdata
 from benches.calibration import (bitwise_transfer, check_transfer, input_noise, noise_deck, op_decide, run_sweep,
                                  sweep_deck)
-from benches.calibration_reading import PAIRS, STATES, TAPS, phases, reading
+from benches.calibration_reading import PAIRS, REPEATS, STATES, TAPS, phases, reading
 from benches.measure import MeasureError
 from benches.notch import grid, grid_points, label_of
 from benches.trim_search import BITS, FULL_CODE
@@ -39,9 +39,6 @@ TEST_PORTS = "s_5 s_4 s_3 s_2 s_1 s_0"
 # range, with its corrections on the nominal fit at each.
 CALIBRATION_TEMP = 27.0
 OTHER_TEMPS = (-20.0, 85.0)
-
-# Decisions of one reading: two phases of pairs, each pair two searches
-DECISIONS = 2 * 2 * PAIRS * (BITS + 1)
 
 # The comparator's preamplifier inverts: pre_a falls when in_p rises
 PREAMP = ("cmp", "v(xcore.xcmp.pre_a)-v(xcore.xcmp.pre_b)")
@@ -104,11 +101,14 @@ def tap_outputs(points, tap):
     return outputs
 
 
-def sample_readings(points, offset, sigma, seed, pairs=PAIRS):
+def sample_readings(points, offset, sigma, seed, pairs=PAIRS, repeats=REPEATS):
     """The 55 readings of a sample, as the logic's sequence takes them on its operating points.
 
     offset is the comparator's input offset and sigma its rms noise, both
     in volts. The dither is drawn reading by reading, tap 0 state 0 first.
+    Each reading is the mean of repeats readings of pairs pairs, as the
+    link's software averages them; their sum is one reading of repeats
+    times as many pairs, which is how it is taken here.
     """
     checked_table(points)
     if not (np.isfinite(offset) and np.isfinite(sigma) and sigma >= 0):
@@ -119,8 +119,9 @@ def sample_readings(points, offset, sigma, seed, pairs=PAIRS):
     for tap in range(TAPS):
         outputs = tap_outputs(points, tap)
         for state in range(len(STATES)):
-            draws = generator.normal(0.0, sigma, 2 * 2 * pairs * (BITS + 1))
-            readings[(tap, state)] = reading(op_decide(outputs, transfer, draws, tap, offset), tap, state, pairs)
+            draws = generator.normal(0.0, sigma, 2 * 2 * pairs * repeats * (BITS + 1))
+            total = reading(op_decide(outputs, transfer, draws, tap, offset), tap, state, pairs * repeats)
+            readings[(tap, state)] = total / repeats
     return readings
 
 

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 from scipy.special import ndtr
 
-from benches.calibration_reading import PAIRS, STATES
+from benches.calibration_reading import PAIRS, REPEATS, STATES
 from benches.measure import MeasureError
 from model.fit import BITS, FULL_CODE, STEP_SPAN, TAPS, Currents, EqualizerModel, dc_weight, response_from_dict
 
@@ -23,8 +23,9 @@ READING_LIMIT = 2 * PAIRS * 2 * COUNT_LIMIT
 # comparator's own input noise is not in it.
 NOISE_STEPS = 0.485 / 1.6
 
-# spreads of the corrections, for the terms that hold unread directions
-READING_SPREAD = math.sqrt(4 * PAIRS)
+# spreads of the corrections, for the terms that hold unread directions;
+# a reading is the mean of REPEATS readings of 4 PAIRS searches each
+READING_SPREAD = math.sqrt(4 * PAIRS / REPEATS)
 ZERO_SPREAD = 0.01
 STEP_SPREAD = 0.05
 STEP_FLOOR = 1e-3
@@ -47,7 +48,8 @@ def read_readings(path):
     """A part's readings: (corner, temperature, {(tap, state): reading}).
 
     One row a tap and state: corner, temperature in C, tap 0 to 4, state
-    0 to 10 and the reading. Blank lines and text after # are skipped.
+    0 to 10 and the reading, the mean of the REPEATS results of that tap
+    and state. Blank lines and text after # are skipped.
     """
     try:
         lines = Path(path).read_text().splitlines()
@@ -64,17 +66,19 @@ def read_readings(path):
         corner, temp, tap, state, value = fields
         try:
             temp = float(temp)
-            tap, state, value = int(tap), int(state), int(value)
+            tap, state, value = int(tap), int(state), float(value)
         except ValueError:
             raise MeasureError("%s: '%s' holds a value that is not a number" % (where, line.strip())) from None
         if not math.isfinite(temp):
             raise MeasureError("%s: the temperature is not a number" % where)
+        if not math.isfinite(value):
+            raise MeasureError("%s: the reading is not a number" % where)
         if not 0 <= tap < TAPS:
             raise MeasureError("%s: tap %d outside 0 to %d" % (where, tap, TAPS - 1))
         if not 0 <= state < len(STATES):
             raise MeasureError("%s: state %d outside 0 to %d" % (where, state, len(STATES) - 1))
         if abs(value) > READING_LIMIT:
-            raise MeasureError("%s: reading %d outside -%d to %d" % (where, value, READING_LIMIT, READING_LIMIT))
+            raise MeasureError("%s: reading %g outside -%d to %d" % (where, value, READING_LIMIT, READING_LIMIT))
         if (tap, state) in readings:
             raise MeasureError("%s: tap %d, state %d is read twice" % (where, tap, state))
         readings[(tap, state)] = value
@@ -93,7 +97,7 @@ def write_readings(path, corner, temp, readings):
     lines = ["# corner  temp_c  tap  state  reading"]
     for tap in range(TAPS):
         for state in range(len(STATES)):
-            lines.append("%-9s %6g  %3d  %5d  %7d" % (corner, temp, tap, state, readings[(tap, state)]))
+            lines.append("%-9s %6g  %3d  %5d  %10.4f" % (corner, temp, tap, state, readings[(tap, state)]))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -129,8 +133,14 @@ def expected_count(value, noise=NOISE_STEPS):
 
 
 def levels(model):
-    """DC level of each tap point against tap point 0, where the test DAC injects."""
-    return [float((model.point(k, 0.0) / model.point(0, 0.0)).real) for k in range(TAPS)]
+    """Level of each tap point in a reading, against tap point 0, where the test DAC injects.
+
+    The fit measures them on the nominal circuit's operating points; the
+    line's AC fit at DC is 4 % a stage off them at typical.
+    """
+    if model.reading_levels is None:
+        raise MeasureError("the fit holds no reading levels; run the notch bench at its corner again")
+    return list(model.reading_levels)
 
 
 class Part:

@@ -361,11 +361,12 @@ class EqualizerModel:
     compression[k]: K(f), compression_dc[k] K at DC and shape[k] the
     odd terms of the DC law. dc_gain[k] and dc_feedthrough[k] are the DC
     fit's gain and feedthrough, which the calibration's readings are
-    predicted from.
+    predicted from. reading_levels[k], where the fit measured them, is tap
+    point k's level for a DC step of the test DAC, against tap point 0.
     """
 
     def __init__(self, stages, gain, feedthrough, currents, compression, compression_dc, shape,
-                 dc_gain, dc_feedthrough):
+                 dc_gain, dc_feedthrough, reading_levels=None):
         if not (len(stages) == len(gain) == len(feedthrough) == len(currents) == len(compression)
                 == len(compression_dc) == len(shape) == len(dc_gain) == len(dc_feedthrough) == TAPS):
             raise MeasureError("model needs five of everything")
@@ -380,6 +381,9 @@ class EqualizerModel:
         self.compression_dc = [float(k) for k in compression_dc]
         self.dc_gain = [float(g) for g in dc_gain]
         self.dc_feedthrough = [float(f) for f in dc_feedthrough]
+        if reading_levels is not None and len(reading_levels) != TAPS:
+            raise MeasureError("model needs five reading levels")
+        self.reading_levels = None if reading_levels is None else [float(v) for v in reading_levels]
 
     @property
     def weights(self):
@@ -433,7 +437,7 @@ class EqualizerModel:
             "shape": self.shape,
             "dc_gain": list(self.dc_gain),
             "dc_feedthrough": list(self.dc_feedthrough),
-        }
+        } | ({} if self.reading_levels is None else {"reading_levels": list(self.reading_levels)})
 
     def save(self, path, **info):
         """Write the model as JSON, with any info (corner, temp) beside it.
@@ -470,7 +474,8 @@ class EqualizerModel:
                    [response_from_dict(f) for f in data["feedthrough"]],
                    [Currents.from_dict(c) for c in data["currents"]],
                    [response_from_dict(k) for k in data["compression"]],
-                   data["compression_dc"], data["shape"], data["dc_gain"], data["dc_feedthrough"])
+                   data["compression_dc"], data["shape"], data["dc_gain"], data["dc_feedthrough"],
+                   data.get("reading_levels"))
 
 
 def stored_fit(corner, temp):
@@ -544,6 +549,30 @@ def build_model(line_freq, points, tap_data, mirror=True):
         errors.append(error_g)
     model = EqualizerModel(stages, **taps)
     return model, max(errors), max(residues)
+
+
+# the largest bit, which a reading's level is measured at
+READING_CODE = 16
+
+
+def reading_levels(model, tap0, zero, outputs, code=READING_CODE):
+    """Each tap point's level in a weight reading, against tap point 0.
+
+    tap0 is tap point 0's DC level with the test DAC at plus its code, zero
+    the core's output there with every tap at code 0, and outputs[k] the
+    output with tap k alone at code. Each level is the output's step over
+    the step that the DC fit gives for tap k at tap point 0's level.
+    """
+    if not tap0 > 0:
+        raise MeasureError("the test DAC's step at tap point 0 is %g V, not positive" % tap0)
+    out = []
+    for k in range(TAPS):
+        step = model.dc_tap_gain(k, code) - model.dc_tap_gain(k, 0)
+        level = (outputs[k] - zero) / (tap0 * step) if step else math.nan
+        if not (math.isfinite(level) and level > 0):
+            raise MeasureError("tap %d's reading level is %g, not a positive number" % (k, level))
+        out.append(float(level))
+    return out
 
 
 SPREAD_BAND = (300e6, 6e9)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.calibration_reading import PAIRS, STATES, counted, reading
+from benches.calibration_reading import PAIRS, REPEATS, STATES, counted, reading
 from benches.measure import MeasureError
 from benches.trim_search import search
 from model import calibration as cal
@@ -31,7 +31,7 @@ def nominal_model():
     feedthrough = [Rational([0.002], [1.0, 0.25], 10e9) for _ in range(5)]
     return EqualizerModel(stages, gain, feedthrough, [Currents.nominal() for _ in range(5)],
                           [Rational([1.3, 0.2], [1.0, 0.2], 10e9)] * 5, [1.3] * 5, [[-0.04, -0.02, -0.05]] * 5,
-                          [0.33] * 5, [0.0] * 5)
+                          [0.33] * 5, [0.0] * 5, [0.98 ** k for k in range(5)])
 
 
 def mismatched_part():
@@ -64,8 +64,10 @@ def comparator(model, part, noise=cal.NOISE_STEPS, seed=5):
 
 
 def all_readings(model, part):
+    """Each tap and state as the link's software takes it: the mean of REPEATS readings."""
     decide = comparator(model, part)
-    return {(tap, state): reading(decide, tap, state) for tap in range(5) for state in range(len(STATES))}
+    return {(tap, state): reading(decide, tap, state, PAIRS * REPEATS) / REPEATS
+            for tap in range(5) for state in range(len(STATES))}
 
 
 # ----------------------------------------------------------------------
@@ -123,10 +125,10 @@ def test_state_zero_reads_every_tap_at_code_zero():
 
 @pytest.fixture(scope="module")
 def calibrated():
-    """The part from its mean readings, rounded to counts as the logic gives them."""
+    """The part from its mean readings, rounded to the mean of REPEATS whole counts as the link gives them."""
     model = nominal_model()
     part = mismatched_part()
-    readings = {key: round(value) for key, value in cal.predicted_readings(model, part).items()}
+    readings = {key: round(value * REPEATS) / REPEATS for key, value in cal.predicted_readings(model, part).items()}
     found, rms = cal.calibrate(model, readings)
     return model, part, found, rms
 
@@ -160,9 +162,10 @@ def test_calibrated_codes_deepen_the_part_notch(calibrated):
         assert depth_db(truth, codes, target) > 25
 
 
-@pytest.mark.xfail(reason="sixteen pairs of searches leave about 3 counts of noise on a reading, "
-                          "which the steep law near full code turns into weight errors of several "
-                          "percent there; the single-bit states do not read full code", strict=True)
+@pytest.mark.xfail(reason="the mean of sixteen dithered readings still leaves noise that the steep law "
+                          "near full code enlarges; on this synthetic part the 4 and 6 GHz notches "
+                          "reach 26.4 and 30.6 dB and the 5 GHz notch 24.6 dB, below the 25 dB asked",
+                   strict=True)
 def test_codes_from_dithered_readings_deepen_the_notch():
     model = nominal_model()
     part = mismatched_part()
@@ -171,6 +174,27 @@ def test_codes_from_dithered_readings_deepen_the_notch():
     for target in (4e9, 5e9, 6e9):
         codes, _ = find_codes(cal.corrected_model(model, found), target)
         assert depth_db(truth, codes, target) > 25
+
+
+def test_reading_levels_from_operating_points():
+    model = nominal_model()
+    steps = [model.dc_tap_gain(k, 16) - model.dc_tap_gain(k, 0) for k in range(5)]
+    wanted = [1.0, 1.05, 1.1, 1.16, 1.22]
+    outputs = [0.003 + 0.06 * level * step for level, step in zip(wanted, steps)]
+    assert fit_module.reading_levels(model, 0.06, 0.003, outputs) == pytest.approx(wanted)
+    with pytest.raises(MeasureError):
+        fit_module.reading_levels(model, 0.0, 0.003, outputs)
+    with pytest.raises(MeasureError):
+        fit_module.reading_levels(model, -0.06, 0.003, outputs)
+
+
+def test_fit_without_reading_levels_fails():
+    data = nominal_model().as_data()
+    del data["reading_levels"]
+    model = EqualizerModel.from_data(data)
+    assert model.reading_levels is None
+    with pytest.raises(MeasureError):
+        cal.calibrate(model, all_readings(nominal_model(), mismatched_part()))
 
 
 def test_missing_reading_fails():
