@@ -14,10 +14,13 @@ FRACTION_BITS = 5
 TEST_CODE = 31
 
 # The link's software starts each tap and state this many times and
-# averages the results: sixteen readings of sixteen pairs hold the noise of
-# one reading of 256 pairs, where one reading's noise of about 4 counts
-# (1.5 % of the largest bit) would carry into every code near full weight.
-REPEATS = 16
+# averages the results, which holds the noise of one reading of
+# REPEATS * PAIRS pairs. One reading's noise of about 4 counts (1.5 % of
+# the largest bit) would carry into every code near full weight. The
+# nominal circuit's own calibration at typical left notches of 24.8 to
+# 29.5 dB with 16 repeats and 29.8 to 40.0 dB with 64, where its nominal
+# codes give 37.6 to 39.1 dB (design notes 8.11).
+REPEATS = 64
 
 # logic timing, in clock cycles
 STATE_SETTLE_CYCLES = 8

@@ -234,6 +234,9 @@ def main():
     else:
         try:
             points, offset, sigma = sample_table(folder, header, netlist)
+            (folder / "points.json").write_text(json.dumps(
+                {"offset": offset, "sigma": sigma,
+                 "points": [[list(codes), test, trim, value] for (codes, test, trim), value in points.items()]}))
             write_readings(folder / "readings.txt", corner, temp,
                            sample_readings(points, offset, sigma, int(seed)))
             read_corner, read_temp, readings = read_readings(folder / "readings.txt")

@@ -865,6 +865,66 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    The record's own run at -20 C and 85 C is not made yet.
 
 
+8.10 Reading levels from the line's AC fit
+   A calibration of the nominal circuit, which should leave every path
+   gain at 1, gave 0.932, 0.950, 0.982, 1.052 and 1.069 for taps 0 to 4
+   (typical 27 C, the nominal core's 113 operating points through the
+   record's arithmetic, one-off scripts outside the project on commit
+   e7ced75). Every state of tap k read about 4.3 % a tap more against the
+   prediction. The prediction took each tap point's level in a reading
+   from the line's AC fit at DC, 1.008 to 1.038 against tap point 0, but
+   on the operating points with the test DAC at +31 the tap points stand at
+   1.052, 1.107, 1.164 and 1.223 times tap point 0. A current of 10 uA into
+   tap point 0 gives the same 1.056 a stage on the operating points, while
+   an AC run from that current gives 0.967 at 1 kHz, 0.967 to 1.01 between
+   1 and 70 MHz and about 1.01 up to 1 GHz. The kit's HBT models carry
+   self-heating (rth about 11 kK/W and cth about 0.43 pF for one npn13G2,
+   a 5 ns thermal time constant), which places a thermal pole in that
+   band; why the 1 kHz AC run differs from the operating points was not
+   found, and no transient was run to tell them apart. The readings take
+   microseconds and are replayed on operating points, so the operating
+   points are their levels. The line run now adds six operating points
+   with the test DAC at +31 (every tap at code 0, then each tap alone at
+   code 16), and the fit stores each tap point's reading level as the
+   output's step over the DC fit's step for that tap at tap point 0's
+   level. The levels are 1.006, 1.059, 1.115, 1.173 and 1.233 at typical
+   27 C, 1.008 to 1.428 at -20 C and 1.004 to 1.024 at 85 C, and 1.007 to
+   1.479 at fast -20 C (the stored fits of ``make mismatch`` at commit
+   e1ec9a2). The nominal circuit's
+   calibration then gives path gains of 0.994 to 1.003.
+
+8.11 Reading noise
+   With the levels mended, the first sample (seed 202600002, typical 27 C)
+   calibrated from readings of 16 pairs left 13.9, 17.6 and 24.0 dB at 4, 5
+   and 6 GHz, against 11.7, 17.5 and 24.1 dB with the nominal codes, and the
+   nominal circuit's own calibration left 19.7, 20.8 and 26.7 dB where its
+   nominal codes give 37.6 to 39.1 dB. The same operating points replayed
+   with 256 pairs a reading gave 27.6, 26.5 and 26.9 dB on the sample and
+   23.4, 26.1 and 31.2 dB on the nominal circuit (one-off scripts, the levels
+   computed from the nominal table, whole-circuit AC of each code set). One
+   reading of 16 pairs carries about 4 counts of noise, 1.5 % of the
+   largest bit, and five bits add up at full weight. The link's software
+   therefore starts each tap and state sixteen times and averages the
+   results (REPEATS in the shared sequence), which is one reading of 256
+   pairs in noise and needs no change of the logic; a calibration takes
+   20.6 ms. With the committed code (e1ec9a2) and sixteen repeats, the
+   first sample gave 24.2, 21.4 and 23.5 dB and the nominal circuit 24.8,
+   26.3 and 29.5 dB; with 256 repeats the nominal circuit returned to 38.8,
+   40.0 and 39.1 dB, but the sample stayed at 20.1, 20.7 and 23.5 dB.
+
+8.12 Readings and the 300 MHz weights of a mismatched part
+   On the first sample, calibrated from 256 repeats where the noise is
+   gone, the corrected model still misses the sample's single-tap
+   responses at 300 MHz by +2.2 % (tap 0), -2.3 % (tap 2) and +2.5 %
+   (tap 3) of their own size, where the nominal model missed taps 0 and 2
+   by less than 1 %; the error at 4 GHz is the same share. The readings
+   are matched to 0.25 counts rms, so the DC weights that the readings see
+   differ from the weights at 300 MHz and above by a few percent a tap on a
+   mismatched part. The self-heating of 8.10, which acts at DC and is gone
+   above about 50 MHz, is the likely carrier, but this was not isolated.
+   It bounds what any DC reading can correct, and is the limit of this
+   calibration.
+
 9 Test DAC and weight reading
 =============================
 
