@@ -6,8 +6,10 @@ from benches.trim_search import BITS, FULL_CODE, search
 
 TAPS = 5
 
-# state select: code 0, then one magnitude bit alone of each sign
-STATES = (0, 1, 2, 4, 8, 16, -1, -2, -4, -8, -16)
+# state select: code 0, then one magnitude bit alone of each sign, then
+# full code of each sign, where the notch codes lie and where a weight built
+# from the bits alone is least certain (design notes 8.13)
+STATES = (0, 1, 2, 4, 8, 16, -1, -2, -4, -8, -16, 31, -31)
 
 PAIRS = 16
 FRACTION_BITS = 5
@@ -37,8 +39,8 @@ def state_code(state):
 def phases(state, test_code=TEST_CODE):
     """(tap code, test code) of the measure phase, then of the reference phase.
 
-    A one-bit state is read against code 0 of the same tap, and code 0
-    against the test DAC held at zero.
+    A one-bit or full-code state is read against code 0 of the same tap,
+    and code 0 against the test DAC held at zero.
     """
     code = state_code(state)
     if code == 0:

@@ -53,7 +53,7 @@ module equalizer_control #(
 
     // weight reading
     localparam int Taps       = 5;
-    localparam int States     = 11;
+    localparam int States     = 13;
     localparam int SearchBits = $clog2(2 * PAIRS);
 
     // Four PAIRS searches of up to 63 half steps never reach the most
@@ -104,17 +104,20 @@ module equalizer_control #(
     // Weight reading's states and phases
     // ------------------------------------------------------------------
 
-    // one magnitude bit alone, positive for states 1 to 5, negative for 6 to 10
+    // one magnitude bit alone, positive for states 1 to 5, negative for 6 to
+    // 10, then full code, positive for state 11 and negative for 12
     function automatic logic [5:0] state_code(input logic [3:0] state);
         if (state == 4'd0)
             return 6'd0;
         if (state <= 4'd5)
             return {1'b0, 5'b00001 << (state - 4'd1)};
-        return {1'b1, 5'b00001 << (state - 4'd6)};
+        if (state <= 4'd10)
+            return {1'b1, 5'b00001 << (state - 4'd6)};
+        return {state == 4'd12, 5'b11111};
     endfunction
 
-    // Tap code and test code of a phase. A one-bit state is read against
-    // code 0 of its tap, and code 0 against the test DAC held at zero.
+    // Tap code and test code of a phase. A one-bit or full-code state is read
+    // against code 0 of its tap, and code 0 against the test DAC held at zero.
     function automatic logic [11:0] phase_codes(input logic [3:0] state, input logic reference);
         logic [5:0] tap;
         tap = state_code(state);

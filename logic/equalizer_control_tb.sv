@@ -164,6 +164,8 @@ module equalizer_control_tb;
     function automatic int state_value(input int state);
         if (state == 0)
             return 0;
+        if (state >= 11)
+            return (state == 11) ? 31 : -31;
         return (state <= 5) ? (1 << (state - 1)) : -(1 << (state - 6));
     endfunction
 
@@ -548,11 +550,13 @@ module equalizer_control_tb;
         run_reading(4,  3, 0.0);
         run_reading(4,  7, 0.0);
         run_reading(2,  0, 0.0);
+        run_reading(1, 11, 0.0);
+        run_reading(4, 12, 0.0);
 
         // out-of-range tap or state, then a good reading again
         reject(5, 3);
         reject(7, 0);
-        reject(2, 11);
+        reject(2, 13);
         reject(0, 15);
         run_reading(3, 5, 0.0);
 

@@ -6,8 +6,8 @@ import random
 
 import pytest
 
-from benches.calibration_reading import (CLOCK_PERIOD, PAIRS, STATES, TAPS, counted, phases, reading,
-                                         reading_cycles)
+from benches.calibration_reading import (CLOCK_PERIOD, PAIRS, STATES, TAPS, calibration_time, counted, phases,
+                                         reading, reading_cycles)
 
 HALF_STEPS = 2 * PAIRS
 
@@ -66,10 +66,12 @@ def test_tap_and_reference():
 
 
 def test_time_of_a_calibration():
-    assert reading_cycles() * CLOCK_PERIOD * TAPS * len(STATES) == pytest.approx(1.28e-3, rel=0.01)
+    assert reading_cycles() * CLOCK_PERIOD == pytest.approx(23.36e-6)
+    # 65 taps and states, each read 64 times
+    assert calibration_time() == pytest.approx(65 * 64 * 23.36e-6)
 
 
-@pytest.mark.parametrize("tap, state, test", [(5, 0, 31), (0, 11, 31), (0, 1, 0), (0, 1, 32), (-1, 1, 31)])
+@pytest.mark.parametrize("tap, state, test", [(5, 0, 31), (0, 13, 31), (0, 1, 0), (0, 1, 32), (-1, 1, 31)])
 def test_bad_selection_fails(tap, state, test):
     with pytest.raises(ValueError):
         reading(comparator([0] * TAPS, 0), tap, state, test_code=test)

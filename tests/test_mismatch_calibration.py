@@ -38,7 +38,7 @@ def synthetic_table(slope=SLOPE):
 
 def test_rows_cover_every_reading_once():
     rows = reading_rows()
-    assert len(rows) == len(set(rows)) == 1 + 10 + 2 + TAPS * 10 * 2
+    assert len(rows) == len(set(rows)) == 1 + 10 + 2 + TAPS * 12 * 2
     assert rows[0] == (ZERO_CODES, 0, 0)
 
 
