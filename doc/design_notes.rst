@@ -898,32 +898,49 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    calibrated from readings of 16 pairs left 13.9, 17.6 and 24.0 dB at 4, 5
    and 6 GHz, against 11.7, 17.5 and 24.1 dB with the nominal codes, and the
    nominal circuit's own calibration left 19.7, 20.8 and 26.7 dB where its
-   nominal codes give 37.6 to 39.1 dB. The same operating points replayed
-   with 256 pairs a reading gave 27.6, 26.5 and 26.9 dB on the sample and
-   23.4, 26.1 and 31.2 dB on the nominal circuit (one-off scripts, the levels
-   computed from the nominal table, whole-circuit AC of each code set). One
-   reading of 16 pairs carries about 4 counts of noise, 1.5 % of the
-   largest bit, and five bits add up at full weight. The link's software
-   therefore starts each tap and state sixteen times and averages the
-   results (REPEATS in the shared sequence), which is one reading of 256
-   pairs in noise and needs no change of the logic; a calibration takes
-   20.6 ms. With the committed code (e1ec9a2) and sixteen repeats, the
-   first sample gave 24.2, 21.4 and 23.5 dB and the nominal circuit 24.8,
-   26.3 and 29.5 dB; with 256 repeats the nominal circuit returned to 38.8,
-   40.0 and 39.1 dB, but the sample stayed at 20.1, 20.7 and 23.5 dB.
+   nominal codes give 37.6 to 39.1 dB (one-off scripts on the stored
+   operating points, levels computed from the nominal table, whole-circuit
+   AC of each code set). One reading of 16 pairs carries about 4 counts of
+   noise, 1.5 % of the largest bit, and five bits add up at full weight.
+   The link's software therefore starts each tap and state several times
+   and averages the results (REPEATS in the shared sequence), which is one
+   reading of that many times 16 pairs in noise and needs no change of the
+   logic. On the committed levels (commit e1ec9a2) the nominal circuit's
+   own calibration left 24.8, 26.3 and 29.5 dB with 16 repeats, 29.8, 40.0
+   and 37.6 dB with 64 and 38.8, 40.0 and 39.1 dB with 256. REPEATS is 64,
+   so that the reading noise lies well below the record's goal on a part
+   without mismatch. This is attempt 2 of the record's goal.
 
-8.12 Readings and the 300 MHz weights of a mismatched part
-   On the first sample, calibrated from 256 repeats where the noise is
-   gone, the corrected model still misses the sample's single-tap
+8.12 Single-bit states leave full weight loose
+   On the first sample the calibrated codes left 24.2, 21.4 and 23.5 dB
+   with 16 repeats, 20.5, 22.7 and 24.3 dB with 64 and 20.1, 20.7 and
+   23.5 dB with 256: the sample did not follow the nominal circuit once the
+   noise was gone. With 256 repeats the readings were matched to 0.25
+   counts rms, yet the corrected model missed the sample's single-tap
    responses at 300 MHz by +2.2 % (tap 0), -2.3 % (tap 2) and +2.5 %
-   (tap 3) of their own size, where the nominal model missed taps 0 and 2
-   by less than 1 %; the error at 4 GHz is the same share. The readings
-   are matched to 0.25 counts rms, so the DC weights that the readings see
-   differ from the weights at 300 MHz and above by a few percent a tap on a
-   mismatched part. The self-heating of 8.10, which acts at DC and is gone
-   above about 50 MHz, is the likely carrier, but this was not isolated.
-   It bounds what any DC reading can correct, and is the limit of this
-   calibration.
+   (tap 3) of their size near full code, where the nominal model had
+   missed taps 0 and 2 by less than 1 %. On the synthetic part of
+   tests/test_model_calibration.py, 64 repeats left 18.7, 37.5 and 30.6 dB.
+   Both agree with 8.4: eleven states of single bits fit each tap's twelve
+   corrections (code 0, ten steps and the path gain) only through the
+   spreads that hold them, and the direction that the bits do not see
+   moves the weight most at full code.
+
+8.13 Full-code states
+   Two more states a tap, code +31 and code -31, each read against code 0
+   of the same tap like a bit, measure the weight where the notch codes lie
+   (STATES in the shared sequence, states 11 and 12 of cal_state). On the
+   first sample, with 64 repeats, the calibrated codes left 30.4, 26.3 and
+   28.1 dB (the sample's operating points with the twenty new rows added,
+   one-off script on the code of commit 087cf8a), the nominal circuit's
+   own calibration 37.6, 38.0 and 49.4 dB (its nominal codes at 4 and
+   5 GHz), and the synthetic part 28.1, 33.4 and 40.6 dB. The dithered
+   synthetic case of tests/test_model_calibration.py, an expected failure
+   since 8.4, now passes and is an ordinary test. The 65 states of a
+   calibration take 97.2 ms. On the nominal circuit the KLU sweep of the new rows stopped
+   at tap 4's code -31 with the test DAC at +31 (timestep too small in the
+   operating point), and ngspice's own solver, which the sweep falls back
+   to, passed it. This is attempt 3 of the record's goal.
 
 9 Test DAC and weight reading
 =============================

@@ -162,11 +162,8 @@ def test_calibrated_codes_deepen_the_part_notch(calibrated):
         assert depth_db(truth, codes, target) > 25
 
 
-@pytest.mark.xfail(reason="the mean of sixteen dithered readings still leaves noise that the steep law "
-                          "near full code enlarges; on this synthetic part the 4 and 6 GHz notches "
-                          "reach 26.4 and 30.6 dB and the 5 GHz notch 24.6 dB, below the 25 dB asked",
-                   strict=True)
 def test_codes_from_dithered_readings_deepen_the_notch():
+    """The sequence as the link runs it: dithered readings, averaged, with the full-code states."""
     model = nominal_model()
     part = mismatched_part()
     found, _ = cal.calibrate(model, all_readings(model, part))
