@@ -173,10 +173,10 @@ def has_test_dac(core=CORE):
     return TEST_PORTS in Path(core).read_text()
 
 
-def notch_runs(folder, includes, plan):
-    """Whole-circuit AC of the sample at each (name, target, codes), from one operating point each.
+def notch_deck(includes, plan, direct=False):
+    """Whole-circuit AC deck of every (name, target, codes) of plan, in one run, and each name's grid indices.
 
-    Returns the notch depth in dB of each name.
+    direct lets ngspice try Newton directly before gmin stepping.
     """
     vdig = logic_level()
     control = ".control\nset wr_singlescale\nset wr_vecnames\nsave v(out_p) v(out_n)\n"
@@ -188,14 +188,52 @@ def notch_runs(folder, includes, plan):
         control += "ac lin %d %.9g %.9g\n" % (points, start, start + (points - 1) * step)
         control += wrdata("%s_sweep.dat" % name, [("h", diff("out"))])[0]
     text = (deck.title("mismatch sample whole circuit") + includes + deck.SUPPLIES + deck.driver()
-            + deck.core(plan[0][2]) + NO_DIRECT_ATTEMPT + control + ".endc\n.end\n")
-    ngspice.run(text, folder, "sample")
-    depths = {}
-    for name, target, _ in plan:
-        freq, data = read_complex(folder / ("%s_sweep.dat" % name), ["h"])
-        exact = grid_points(freq, data["h"], indices[name], name)
-        depths[name] = float(20 * np.log10(abs(exact[REFERENCE]) / abs(exact[target])))
-    return depths
+            + deck.core(plan[0][2]) + ("" if direct else NO_DIRECT_ATTEMPT) + control + ".endc\n.end\n")
+    return text, indices
+
+
+def depth_of(folder, name, target, indices):
+    freq, data = read_complex(folder / ("%s_sweep.dat" % name), ["h"])
+    exact = grid_points(freq, data["h"], indices, name)
+    return float(20 * np.log10(abs(exact[REFERENCE]) / abs(exact[target])))
+
+
+def notch_runs(folder, includes, plan):
+    """Whole-circuit AC of the sample at each (name, target, codes), from one operating point each.
+
+    Returns the notch depth in dB of each name, None where it could not be
+    simulated, and the reason of each None. When the run of every code set
+    stops, each set runs in a deck of its own, and again with Newton tried
+    directly if that stops too.
+    """
+    text, indices = notch_deck(includes, plan)
+    try:
+        ngspice.run(text, folder, "sample")
+        return {name: depth_of(folder, name, target, indices[name]) for name, target, _ in plan}, {}
+    except ngspice.SimulationError as err:
+        print("whole-circuit run stopped (%s); each code set runs alone" % str(err).splitlines()[0])
+    depths, failures = {}, {}
+    for name, target, codes in plan:
+        depths[name] = None
+        for label, direct in (("alone", False), ("alone_direct", True)):
+            text, indices = notch_deck(includes, [(name, target, codes)], direct)
+            try:
+                ngspice.run(text, folder, "%s_%s" % (name, label))
+                depths[name] = depth_of(folder, name, target, indices[name])
+                failures.pop(name, None)
+                break
+            except ngspice.SimulationError as err:
+                failures[name] = str(err).splitlines()[0]
+    return depths, failures
+
+
+def figure(value):
+    return "not run" if value is None else "%.3f" % value
+
+
+def worst(depths, names):
+    values = [depths[name] for name in names]
+    return None if any(v is None for v in values) else min(values)
 
 
 def temp_label(temp):
@@ -256,21 +294,22 @@ def main():
         codes = calibrated_codes(nominal, part)
         for target in TARGETS:
             plan.append(("calibrated_%s" % label_of(target), target, codes[target]))
-    depths = notch_runs(folder, includes, plan)
+    depths, failures = notch_runs(folder, includes, plan)
     rows = []
     for name, target, codes in plan:
-        print("notch_%s_db = %.3f" % (name, depths[name]))
+        print("notch_%s_db = %s" % (name, figure(depths[name])))
         source = "nominal fit" if name.startswith("nominal") else "calibration"
-        rows.append(sample_row(corner, temp, seed, source, temp, target, codes, depths[name]))
-    print("notch_nominal_db = %.3f" % min(depths[name] for name, _, _ in plan[:len(TARGETS)]))
+        rows.append(sample_row(corner, temp, seed, source, temp, target, codes, depths[name],
+                               "not run: %s" % failures[name] if name in failures else ""))
+    print("notch_nominal_db = %s" % figure(worst(depths, [name for name, _, _ in plan[:len(TARGETS)]])))
     if part is None:
         print("calibration: %s" % note)
         rows += [sample_row(corner, temp, seed, "calibration", temp, t, None, None, note) for t in TARGETS]
     else:
-        print("notch_calibrated_db = %.3f" % min(depths[name] for name, _, _ in plan[len(TARGETS):]))
+        print("notch_calibrated_db = %s" % figure(worst(depths, [name for name, _, _ in plan[len(TARGETS):]])))
 
     # a 27 C calibration at the ends of the range
-    complete = part is not None
+    complete = part is not None and not failures
     if temp == CALIBRATION_TEMP:
         for other in OTHER_TEMPS:
             source = "calibration at %g C" % temp
@@ -284,16 +323,18 @@ def main():
                 codes = calibrated_codes(EqualizerModel.load(path), part)
                 moved = deck.includes(header_at(folder, header, other), netlist, CORE, LOAD)
                 plan = [("calibrated_%s_at_%s" % (label_of(t), temp_label(other)), t, codes[t]) for t in TARGETS]
-                depths = notch_runs(folder, moved, plan)
+                depths, failures = notch_runs(folder, moved, plan)
             except (MeasureError, ngspice.SimulationError) as err:
                 complete = False
                 print("calibration at %g C scored at %g C: not run: %s" % (temp, other, err))
                 rows += [sample_row(corner, temp, seed, source, other, t, None, None, "not run: %s" % err)
                          for t in TARGETS]
                 continue
+            complete = complete and not failures
             for name, target, codes in plan:
-                print("notch_%s_db = %.3f" % (name, depths[name]))
-                rows.append(sample_row(corner, temp, seed, source, other, target, codes, depths[name]))
+                print("notch_%s_db = %s" % (name, figure(depths[name])))
+                rows.append(sample_row(corner, temp, seed, source, other, target, codes, depths[name],
+                                       "not run: %s" % failures[name] if name in failures else ""))
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
     print("cpu_minutes = %.2f" % (used / 60))

@@ -90,7 +90,7 @@ The make targets are listed in the table below.
 | `make test` | the Python tests and `signoff run` of every configuration in `signoff/` |
 | `make codes TARGET_GHZ=5 CORNER=typical` | tap codes for a notch and the predicted response, from the fit stored at that corner |
 | `make codes TARGET_GHZ=5 CORNER=typical CHECK=1` | the same, then the notch bench on the whole circuit at that corner |
-| `make codes TARGET_GHZ=5 CORNER=typical CALIBRATION=part.txt` | the same from a part's 55 weight readings (datasheet, section 4.7), taken at that corner and temperature (`TEMP=` picks another stored temperature) |
+| `make codes TARGET_GHZ=5 CORNER=typical CALIBRATION=part.txt` | the same from a part's 65 weight readings, each the mean of 64 (datasheet, section 4.7), taken at that corner and temperature (`TEMP=` picks another stored temperature) |
 | `make amplitude` | notch and tap compression against input amplitude at typical, into doc/amplitude.csv |
 | `make channel` | PRBS7 through a multimode fibre and the equalizer model at typical and slow, into doc/channel.csv |
 | `make plots` | the datasheet's plots from the last sign-off run, doc/amplitude.csv, the drawn line and the typical channel run |
