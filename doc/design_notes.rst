@@ -942,6 +942,30 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    operating point), and ngspice's own solver, which the sweep falls back
    to, passed it. This is attempt 3 of the record's goal.
 
+8.14 Whole-circuit run of a sample stopped at fast -20 C
+   On sample 202600001 at fast -20 C (record of commit 087cf8a) the
+   operating point before the second code set's AC run failed (gmin and
+   source stepping, then the transient operating point, all stopped; the
+   node voltages were NaN), after 14 minutes. ngspice went on and wrote
+   the previous code set's response under the new name, and the log's
+   error line failed the sample, so no wrong figure entered the record, but
+   the sample left nothing. A sample's whole-circuit run now runs each
+   code set in a deck of its own when the shared run stops, and once more
+   with Newton tried directly before gmin stepping, and a code set that
+   still stops is kept in the record as not run with its reason.
+
+8.15 Full-code readings clip at fast -20 C
+   At fast -20 C the reading levels reach 1.48 at tap 4 (8.10), and a
+   mismatched tap at full code also moves the output's offset by up to 12
+   trim steps. On sample 202600003 the untrimmed output with taps 2, 3 and
+   4 at full code and the test DAC at 31 reached -32.9, -31.8 and -32.1
+   trim steps, beyond the 31 steps that a search can count, so those
+   readings saturate. The prediction of a reading counts the saturation,
+   so nothing is misread, but those states then bound the weight instead
+   of measuring it, and that sample's calibrated 4 GHz notch was 8.3 dB.
+   A lower test code for every state (about 20 of 31 keeps the largest
+   output seen below 22 steps) is the next step; it was not taken here.
+
 9 Test DAC and weight reading
 =============================
 
