@@ -39,6 +39,11 @@ OFFSET_SPREAD = 10.0
 # by 10 % of full weight at full code, where the law is steepest.
 SPAN_SPREAD = 1e-3
 
+# The fit converged in 10 and 12 evaluations on two of the record's samples; one
+# whose full-code readings clip did not in 100 (design notes 8.15), at
+# about 2 s an evaluation with its numerical Jacobian.
+FIT_EVALUATIONS = 50
+
 
 # ----------------------------------------------------------------------
 # Reading file
@@ -258,9 +263,10 @@ def calibrate(model, readings, noise=NOISE_STEPS):
                      (p[:-2] - centre) / spreads, p[-1] / OFFSET_SPREAD, np.array(spans) / SPAN_SPREAD]
 
     result = least_squares(residues, start.vector(), x_scale=np.r_[spreads, start.scale * 0.1, 1.0],
-                           diff_step=1e-6)
-    if not np.all(np.isfinite(result.x)):
-        raise MeasureError("the calibration fit did not converge")
+                           diff_step=1e-6, max_nfev=FIT_EVALUATIONS)
+    if result.status <= 0 or not np.all(np.isfinite(result.x)):
+        raise MeasureError("the calibration fit did not converge within %d evaluations "
+                           "(a part whose full-code readings clip does not)" % FIT_EVALUATIONS)
     part = Part.from_vector(result.x)
     predicted = predicted_readings(model, part, noise)
     rms = math.sqrt(np.mean([(predicted[key] - readings[key]) ** 2 for key in keys]))
