@@ -155,6 +155,9 @@ MISMATCH_SEED ?= 20260
 MISMATCH_RUNS := build/signoff/mismatch_typical build/signoff/mismatch_fast
 MISMATCH_FITS := typical:27 typical:-20 typical:85 fast:-20
 
+# numpy's BLAS takes one thread a sample, as ngspice does
+mismatch: export OMP_NUM_THREADS = 1
+mismatch: export OPENBLAS_NUM_THREADS = 1
 mismatch: all
 	rm -rf $(MISMATCH_RUNS)
 	for fit in $(MISMATCH_FITS); do \
