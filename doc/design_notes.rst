@@ -966,6 +966,16 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    A lower test code for every state (about 20 of 31 keeps the largest
    output seen below 22 steps) is the next step; it was not taken here.
 
+8.16 Calibration fit without an end
+   The calibration fit had no bound on its evaluations. On sample
+   202600004 at typical, whose full-code readings clip (8.15), it had not
+   ended after 60 minutes, at about 2 s an evaluation with its numerical
+   Jacobian, where two other samples converged in 10 and 12 evaluations. It
+   now stops after 50 evaluations and fails with its reason when it has
+   not converged, so ``make codes CALIBRATION=`` and the record say so
+   instead of running on. numpy's BLAS also ran each sample's fit on every
+   core; ``make mismatch`` now holds it to one thread a sample.
+
 9 Test DAC and weight reading
 =============================
 
