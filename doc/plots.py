@@ -186,7 +186,7 @@ def mismatch_plot(path):
     if not rows:
         raise ValueError("%s holds no sample's notch" % path.name)
     sets = sorted({(row["corner"], row["temp_c"], row["codes_from"], row["scored_at_c"]) for row in rows})
-    figure, axes = plt.subplots(figsize=(6, 2.6), dpi=DPI)
+    figure, axes = plt.subplots(figsize=(7.5, 2.8), dpi=DPI)
     for index, key in enumerate(sets):
         chosen = [row for row in rows if (row["corner"], row["temp_c"], row["codes_from"], row["scored_at_c"]) == key]
         targets = np.array([float(row["target_ghz"]) for row in chosen])
@@ -200,7 +200,7 @@ def mismatch_plot(path):
     axes.set_xlabel("Notch target (GHz)")
     axes.set_ylabel("Notch (dB)")
     axes.set_title("Notch of each mismatch sample", fontsize=9)
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=6.5, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     axes.grid(True, alpha=0.3)
     save(figure, "mismatch.png")
 
