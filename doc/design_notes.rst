@@ -974,7 +974,12 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    now stops after 50 evaluations and fails with its reason when it has
    not converged, so ``make codes CALIBRATION=`` and the record say so
    instead of running on. numpy's BLAS also ran each sample's fit on every
-   core; ``make mismatch`` now holds it to one thread a sample.
+   core; ``make mismatch`` now holds it to one thread a sample. The CI run
+   of commit 00c6a2c was started while two such fits and up to four sample
+   runs went on beside it: every notch run but the typical one and the
+   model run at slow passed their 20-minute limit, and the six operating
+   points that give the readings' levels took 1.2 to 6.8 minutes of each
+   line run under that load. CI was not run again on an idle machine.
 
 9 Test DAC and weight reading
 =============================
