@@ -979,7 +979,9 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    runs went on beside it: every notch run but the typical one and the
    model run at slow passed their 20-minute limit, and the six operating
    points that give the readings' levels took 1.2 to 6.8 minutes of each
-   line run under that load. CI was not run again on an idle machine.
+   line run under that load; the same points took 3.3 minutes at slow
+   -20 C on a quiet machine. The notch and model benches now have 30
+   minutes, as the wake bench has (11.4). CI was not run again.
 
 9 Test DAC and weight reading
 =============================
