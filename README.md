@@ -101,7 +101,7 @@ The make targets are listed in the table below.
 
 ## CI time
 
-CI ran in 2794 s of wall time on 8 cores (commit 2f54014), against the 30 minutes that the design review asks (DR-20), so that target is not met. The clean-clone run of commit 5edeb3c, with the test DAC, the weight reading's bench, the five-tap fit and the noise runs, spent 3798 s on the equalizer's rows alone and lost the wake run at slow to its 20-minute limit (doc/design_notes.rst 11.4), so the wake bench now has 30 minutes; the figures and the table below are still those of 2f54014. The clean-clone run of commit 00c6a2c (the weight reading at thirteen states and the readings' levels measured by six more operating points in every fit) was started while mismatch samples ran beside it, two of them with numpy on every core: pytest passed (304), the drawn line signed off, and 20 of the equalizer's 25 rows were met, but every notch run but the typical one and the model run at slow passed their 20-minute limit and gave no value, so it ended SIGNOFF ERROR (design notes 8.16). The six operating points took 3.3 minutes of the line run at slow -20 C on a quiet machine, so the notch and model benches now have 30 minutes, as the wake bench has; no CI run has used that limit yet. The equalizer's rows took 2281 s and its planted faults another 487 s after them, most of it the model bench at three corners on the faulty copy. Every run finished within half of its limit; the longest were a wake run (9.8 minutes) and a notch run (7.6 minutes). doc/design_notes.rst (5.7 and 7.15) gives what was tried. The CPU minutes of each bench in that run are listed in the table below, with the longest single run (span from a run's first file to its last). The flow runs on two threads, 345 s of CPU time in 256 s.
+CI ran in 2794 s of wall time on 8 cores (commit 2f54014), against the 30 minutes that the design review asks (DR-20), so that target is not met. The clean-clone run of commit 5edeb3c, with the test DAC, the weight reading's bench, the five-tap fit and the noise runs, spent 3798 s on the equalizer's rows alone and lost the wake run at slow to its 20-minute limit (doc/design_notes.rst 11.4), so the wake bench now has 30 minutes; the figures and the table below are still those of 2f54014. The clean-clone run of commit 00c6a2c (the weight reading at thirteen states and the readings' levels measured by six more operating points in every fit) was started while mismatch samples ran beside it, two of them with numpy on every core: pytest passed (304), the drawn line signed off, and 20 of the equalizer's 25 rows were met, but every notch run but the typical one and the model run at slow passed their 20-minute limit and gave no value; two of the three planted faults were caught and the third was not judged, because its row had no value on the clean run, so the equalizer ended SIGNOFF FAIL and `.ci/run` exited 1 after 6687 s (design notes 8.16). The six operating points took 3.3 minutes of the line run at slow -20 C on a quiet machine, so the notch and model benches now have 30 minutes, as the wake bench has; no CI run has used that limit yet. The equalizer's rows took 2281 s and its planted faults another 487 s after them, most of it the model bench at three corners on the faulty copy. Every run finished within half of its limit; the longest were a wake run (9.8 minutes) and a notch run (7.6 minutes). doc/design_notes.rst (5.7 and 7.15) gives what was tried. The CPU minutes of each bench in that run are listed in the table below, with the longest single run (span from a run's first file to its last). The flow runs on two threads, 345 s of CPU time in 256 s.
 
 | Configuration | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|
