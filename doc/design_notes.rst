@@ -971,8 +971,9 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    202600004 at typical, whose full-code readings clip (8.15), it had not
    ended after 60 minutes, at about 2 s an evaluation with its numerical
    Jacobian, where two other samples converged in 10 and 12 evaluations. It
-   now stops after 50 evaluations and fails with its reason when it has
-   not converged, so ``make codes CALIBRATION=`` and the record say so
+   now stops after a count of evaluations and fails with its reason when it
+   has not converged (50 in the record's reruns on commit a8fe7a6; 200
+   since the synthetic part of tests/cases was found to need 78), so ``make codes CALIBRATION=`` and the record say so
    instead of running on. numpy's BLAS also ran each sample's fit on every
    core; ``make mismatch`` now holds it to one thread a sample. The CI run
    of commit 00c6a2c was started while two such fits and up to four sample

@@ -39,10 +39,11 @@ OFFSET_SPREAD = 10.0
 # by 10 % of full weight at full code, where the law is steepest.
 SPAN_SPREAD = 1e-3
 
-# The fit converged in 10 and 12 evaluations on two of the record's samples; one
-# whose full-code readings clip did not in 100 (design notes 8.15), at
-# about 2 s an evaluation with its numerical Jacobian.
-FIT_EVALUATIONS = 50
+# The fit converged in 10 and 12 evaluations on two of the record's samples
+# and in 78 on the synthetic part of tests/cases; one whose full-code
+# readings clip did not in 100 (design notes 8.15, 8.16), at about 2 s an
+# evaluation with its numerical Jacobian.
+FIT_EVALUATIONS = 200
 
 
 # ----------------------------------------------------------------------
