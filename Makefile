@@ -86,7 +86,7 @@ signoff: all
 # Tap codes for a notch
 # ----------------------------------------------------------------------
 
-# From the fit that the last notch or model run stored for the corner, in
+# From the fit that the last notch run stored for the corner, in
 # seconds; CHECK=1 also runs the notch bench on transistors at that corner.
 # TEMP picks a fit at another temperature, and CALIBRATION a part's weight
 # readings taken at that corner and temperature.

@@ -101,12 +101,13 @@ def reading_steps(vdig):
     return lines
 
 
-def line_response(folder, includes):
+def line_response(folder, includes, readings=True):
     """Input to every tap point and to the pins, with all taps at code 0 as loads.
 
     The tap-point levels come from the operating point that the AC run
-    keeps, so the line costs one operating point, and six more give the
-    readings' levels (reading_steps).
+    keeps, so the line costs one operating point. With readings, six more
+    give the readings' levels (reading_steps), which only a fit that a
+    calibration reads needs.
     """
     points = [("tap%d" % k, diff("xcore.tap%d" % k)) for k in range(TAPS)] + [("pins", diff("in"))]
     write, _ = wrdata("line.dat", points)
@@ -116,13 +117,14 @@ def line_response(folder, includes):
     text = (deck.title("line response") + includes + deck.SUPPLIES + deck.driver()
             + deck.core([0] * TAPS) + ".option keepopinfo\n" + NO_DIRECT_ATTEMPT
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
-            + SWEEP + "\n" + write + "setplot op1\n" + levels + reading_steps(logic_level())
-            + ".endc\n.end\n")
+            + SWEEP + "\n" + write + "setplot op1\n" + levels
+            + (reading_steps(logic_level()) if readings else "") + ".endc\n.end\n")
     log = ngspice.run(text, folder, "line")
     figures = ngspice.figures(log)
     levels = {}
     keys = ["dc_tap%d_%s" % (k, side) for k in range(TAPS) for side in "pn"]
-    keys += ["reading_tap0", "reading_zero"] + ["reading_out%d" % k for k in range(TAPS)]
+    if readings:
+        keys += ["reading_tap0", "reading_zero"] + ["reading_out%d" % k for k in range(TAPS)]
     for key in keys:
         if key not in figures:
             raise ngspice.SimulationError("line run gave no %s" % key)
@@ -281,22 +283,27 @@ def nominal_circuit():
     return "_mismatch" not in header.read_text()
 
 
-def fitted_model(folder, includes):
+def fitted_model(folder, includes, store=True):
     """Line and tap-alone runs at the corner, and the model fitted from them.
 
     Prints the DC residue of the current-domain fits and the spread of the
     taps' full-scale DC gains and of their full-weight responses. Returns the model, its fit error in dB and
-    the line run's (frequency, tap points, pins, tap-point levels). The
-    model is also stored under build/ for the corner and temperature, where
-    the code command finds it.
+    the line run's (frequency, tap points, pins, tap-point levels).
+
+    With store, the fit also measures the readings' levels and is stored
+    under build/ for the corner and temperature, where the code command
+    and the mismatch record find it. Only the notch bench stores; the
+    model and channel benches use their fit in their own run and skip the
+    levels' six operating points (design notes 8.17).
     """
-    line = line_response(folder, includes)
+    line = line_response(folder, includes, readings=store)
     line_freq, points, _, levels = line
     tap_data, loading = tap_responses(folder, includes, levels)
     model, fit_error, residue = build_model(line_freq, points, tap_data, mirror=nominal_circuit())
-    model.reading_levels = reading_levels(model, levels["reading_tap0"], levels["reading_zero"],
-                                          [levels["reading_out%d" % k] for k in range(TAPS)])
-    print("reading_levels = %s" % " ".join("%.5f" % v for v in model.reading_levels))
+    if store:
+        model.reading_levels = reading_levels(model, levels["reading_tap0"], levels["reading_zero"],
+                                              [levels["reading_out%d" % k] for k in range(TAPS)])
+        print("reading_levels = %s" % " ".join("%.5f" % v for v in model.reading_levels))
     print("tap_loading = %.3e" % loading)
     for k in range(TAPS):
         print("dc_gain_tap%d = %.5f" % (k, model.dc_gain[k]))
@@ -305,7 +312,7 @@ def fitted_model(folder, includes):
     print("tap_response_spread_db = %.4f" % response_spread_db(model))
     model.save(folder / "model.json")
     corner, temp = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_TEMP")
-    if corner and temp:
+    if store and corner and temp:
         model.save(stored_fit(corner, float(temp)), corner=corner, temp=float(temp))
     return model, fit_error, line
 

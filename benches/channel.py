@@ -168,7 +168,7 @@ def main(folder, includes):
 
 
 def run(folder, includes, result):
-    model, fit_error, _ = fitted_model(folder, includes)
+    model, fit_error, _ = fitted_model(folder, includes, store=False)
     result["fit_error_db"] = fit_error
     print("fit_error_db = %.4f" % fit_error)
 

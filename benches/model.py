@@ -91,7 +91,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     includes = header_lines(folder)
 
-    model, fit_error, _ = fitted_model(folder, includes)
+    model, fit_error, _ = fitted_model(folder, includes, store=False)
     print("fit_error_db = %.4f" % fit_error)
 
     plan = cases()

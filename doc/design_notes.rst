@@ -984,6 +984,22 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    -20 C on a quiet machine. The notch and model benches now have 30
    minutes, as the wake bench has (11.4). CI was not run again.
 
+8.17 Every fit paid the readings' operating points
+   The six operating points of 8.10 were added to the line run that
+   every fit makes, so the model and channel benches paid them too,
+   though only a fit that a calibration reads needs the levels: 3.3
+   minutes at slow -20 C on a quiet machine, and up to 6.8 minutes under
+   the load of the CI run of commit 00c6a2c, where the model run at slow
+   passed its 20-minute limit. Raising the limits to 30 minutes (8.16)
+   treated that symptom. Now only the notch bench measures the levels and
+   stores its fit under build/model/fits, where ``make codes`` and the
+   mismatch record find it; the model and channel benches fit for their
+   own run only, without the six points. ``signoff sim
+   signoff/equalizer.toml model --corner typical`` on the change took
+   5.1 minutes and met model_tap_error (0.0932 dB) and
+   tap_response_agreement (0.0631 dB). The model bench is back at 20
+   minutes.
+
 9 Test DAC and weight reading
 =============================
 

@@ -86,7 +86,7 @@ def main(arguments):
                                % (read_corner, read_temp, corner, temp))
     path = stored_fit(corner, temp)
     if not path.is_file():
-        raise MeasureError("no fit for %s at %g C in %s; run the notch or model bench at that corner first"
+        raise MeasureError("no fit for %s at %g C in %s; run the notch bench at that corner first"
                            % (corner, temp, path.parent.relative_to(ROOT)))
     model = EqualizerModel.load(path)
     print("fit: %s" % path.relative_to(ROOT))

@@ -44,7 +44,7 @@ The input is rated at 200 mVppd differential at the pins. The delay line is simu
 
 ## Use
 
-Tap codes for a notch at a chosen frequency and corner come from the model, which the notch and model benches fit from block simulations at their corner and store under `build/model/fits/`. The command searches that fit in seconds and prints the codes, the predicted depth and the predicted response.
+Tap codes for a notch at a chosen frequency and corner come from the model, which the notch bench fits from block simulations at its corner, with the levels that a weight reading sees, and stores under `build/model/fits/` (the model bench fits its own without storing it). The command searches that fit in seconds and prints the codes, the predicted depth and the predicted response.
 
     make codes TARGET_GHZ=4.5 CORNER=slow
 
