@@ -2,11 +2,8 @@
 # calibration.py        One weight reading on the whole core
 # ----------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -431,26 +428,7 @@ def figures_of(folder, vdig, options, log):
 
 
 def main(argv):
-    number = int(argv[2]) if len(argv) == 3 and argv[1] == "--settings" else 0
-    if len(argv) not in (1, 3) or not 0 <= number < len(trim.ATTEMPTS):
-        raise MeasureError("usage: calibration [--settings 0..%d]" % (len(trim.ATTEMPTS) - 1))
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/calibration")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdig = float(os.environ.get("SIGNOFF_VDIG", "1.2"))
-    log = "reading.log" if number == 0 else "reading_%d.log" % number
-    try:
-        figures = figures_of(folder, vdig, trim.ATTEMPTS[number], log)
-    except ngspice.SimulationError as err:
-        stops = trim.KLU_FAILURES if "klu" in trim.ATTEMPTS[number] else (trim.TIMESTEP_TOO_SMALL,)
-        if not any(text in str(err).lower() for text in stops) or number == len(trim.ATTEMPTS) - 1:
-            raise
-
-        # as the trim bench: the next settings in a process of their own
-        print("# settings %d stopped short, see %s" % (number, log), flush=True)
-        sys.exit(subprocess.run([sys.executable, "-m", "benches.calibration", "--settings", str(number + 1)]).returncode)
-    print("calibration_settings = %d" % number)
-    for name, value in figures.items():
-        print("%s = %s" % (name, value))
+    trim.settings_main(argv, "calibration", "benches.calibration", "reading", lambda *args: figures_of(*args))
 
 
 if __name__ == "__main__":

@@ -164,29 +164,37 @@ def trim_run(folder, vdig, options, log):
     return figures
 
 
-def main(argv):
+def settings_main(argv, bench, module, log_stem, run):
+    """Main of a transient bench that takes the settings of ATTEMPTS in turn.
+
+    run(folder, vdig, options, log) gives the figures by name. A run that
+    stops short on one of the known stops is taken again with the next
+    settings, in a process of its own, because ngspice's library can't
+    load a second sample's models; the log keeps ngspice's message, and
+    the printed settings show the retry.
+    """
     number = int(argv[2]) if len(argv) == 3 and argv[1] == "--settings" else 0
     if len(argv) not in (1, 3) or not 0 <= number < len(ATTEMPTS):
-        raise MeasureError("usage: trim [--settings 0..%d]" % (len(ATTEMPTS) - 1))
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim")).resolve()
+        raise MeasureError("usage: %s [--settings 0..%d]" % (bench, len(ATTEMPTS) - 1))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/%s" % bench)).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdig = float(os.environ.get("SIGNOFF_VDIG", "1.2"))
-    log = "trim.log" if number == 0 else "trim_%d.log" % number
+    log = "%s.log" % log_stem if number == 0 else "%s_%d.log" % (log_stem, number)
     try:
-        figures = trim_run(folder, vdig, ATTEMPTS[number], log)
+        figures = run(folder, vdig, ATTEMPTS[number], log)
     except ngspice.SimulationError as err:
         stops = KLU_FAILURES if "klu" in ATTEMPTS[number] else (TIMESTEP_TOO_SMALL,)
         if not any(text in str(err).lower() for text in stops) or number == len(ATTEMPTS) - 1:
             raise
-
-        # ngspice's library can't load a second sample's models, so the
-        # next settings run in a process of their own
-        # the log keeps ngspice's message; trim_settings shows the retry
         print("# settings %d stopped short, see %s" % (number, log), flush=True)
-        sys.exit(subprocess.run([sys.executable, "-m", "benches.trim", "--settings", str(number + 1)]).returncode)
-    print("trim_settings = %d" % number)
+        sys.exit(subprocess.run([sys.executable, "-m", module, "--settings", str(number + 1)]).returncode)
+    print("%s_settings = %d" % (bench, number))
     for name, value in figures.items():
         print("%s = %s" % (name, value))
+
+
+def main(argv):
+    settings_main(argv, "trim", "benches.trim", "trim", lambda *args: trim_run(*args))
 
 
 if __name__ == "__main__":
