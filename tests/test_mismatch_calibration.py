@@ -177,3 +177,60 @@ def test_record_of_a_garbled_file_fails(tmp_path):
     (tmp_path / "bad.json").write_text("{not json")
     with pytest.raises(MeasureError):
         record([tmp_path / "bad.json"], tmp_path / "record.csv")
+
+
+# ----------------------------------------------------------------------
+# Whole-circuit runs of a sample
+# ----------------------------------------------------------------------
+
+def stubbed_runs(monkeypatch, stops):
+    """ngspice runs that stop where stops(log name, deck) is true, with each depth read back by name."""
+    from benches import mismatch
+    calls = []
+
+    def run(text, folder, name):
+        calls.append((name, "Newton tried directly" if ".option noopiter" not in text else "gmin first"))
+        if stops(name, text):
+            raise mismatch.ngspice.SimulationError("%s: timestep too small" % name)
+        return ""
+
+    monkeypatch.setattr(mismatch.ngspice, "run", run)
+    monkeypatch.setattr(mismatch, "notch_deck", lambda includes, plan, direct=False: (
+        ("direct\n" if direct else ".option noopiter\n") + " ".join(n for n, _, _ in plan), {n: 0 for n, _, _ in plan}))
+    monkeypatch.setattr(mismatch, "depth_of", lambda folder, name, target, indices: float(len(name)))
+    return calls
+
+
+PLAN = [("nominal_4ghz", 4e9, [31, -12, -31, -23, 31]), ("calibrated_4ghz", 4e9, [30, -12, -31, -22, 31])]
+
+
+def test_a_whole_run_that_goes_through_runs_once(monkeypatch, tmp_path):
+    from benches.mismatch import notch_runs
+    calls = stubbed_runs(monkeypatch, lambda name, text: False)
+    depths, failures = notch_runs(tmp_path, "", PLAN)
+    assert depths == {"nominal_4ghz": 12.0, "calibrated_4ghz": 15.0} and failures == {}
+    assert [name for name, _ in calls] == ["sample"]
+
+
+def test_a_stopped_whole_run_runs_each_code_set_alone(monkeypatch, tmp_path):
+    from benches.mismatch import notch_runs
+    calls = stubbed_runs(monkeypatch, lambda name, text: name == "sample")
+    depths, failures = notch_runs(tmp_path, "", PLAN)
+    assert depths == {"nominal_4ghz": 12.0, "calibrated_4ghz": 15.0} and failures == {}
+    assert [name for name, _ in calls] == ["sample", "nominal_4ghz_alone", "calibrated_4ghz_alone"]
+
+
+def test_a_code_set_that_stops_alone_is_tried_with_newton_first(monkeypatch, tmp_path):
+    from benches.mismatch import notch_runs
+    calls = stubbed_runs(monkeypatch, lambda name, text: name in ("sample", "calibrated_4ghz_alone"))
+    depths, failures = notch_runs(tmp_path, "", PLAN)
+    assert depths["calibrated_4ghz"] == 15.0 and failures == {}
+    assert calls[-1] == ("calibrated_4ghz_alone_direct", "Newton tried directly")
+
+
+def test_a_code_set_that_always_stops_is_kept_with_its_reason(monkeypatch, tmp_path):
+    from benches.mismatch import notch_runs
+    calls = stubbed_runs(monkeypatch, lambda name, text: "calibrated" in name or name == "sample")
+    depths, failures = notch_runs(tmp_path, "", PLAN)
+    assert depths == {"nominal_4ghz": 12.0, "calibrated_4ghz": None}
+    assert failures == {"calibrated_4ghz": "calibrated_4ghz_alone_direct: timestep too small"}

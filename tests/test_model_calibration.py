@@ -194,6 +194,15 @@ def test_fit_without_reading_levels_fails():
         cal.calibrate(model, all_readings(nominal_model(), mismatched_part()))
 
 
+def test_a_fit_that_has_not_converged_within_its_evaluations_fails(monkeypatch):
+    """The bound stops a fit that would run on, and says why, instead of returning its last step."""
+    model = nominal_model()
+    readings = cal.predicted_readings(model, mismatched_part())
+    monkeypatch.setattr(cal, "FIT_EVALUATIONS", 2)
+    with pytest.raises(MeasureError, match="did not converge within 2 evaluations"):
+        cal.calibrate(model, readings)
+
+
 def test_missing_reading_fails():
     readings = all_readings(nominal_model(), mismatched_part())
     del readings[(3, 7)]
