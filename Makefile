@@ -180,6 +180,7 @@ mismatch: all
 	wait; cat build/mismatch_typical.log build/mismatch_fast.log
 	$(PYTHON) -m benches.mismatch record build/signoff/mismatch_typical/spec/mismatch/*/mismatch.json \
 	    build/signoff/mismatch_fast/spec/mismatch/*/mismatch.json
+	$(PYTHON) -m doc.mismatch_table
 
 # ----------------------------------------------------------------------
 # Datasheet plots from the last sign-off run
