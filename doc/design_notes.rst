@@ -728,7 +728,7 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    devices, and the locked rows fix the runs.
 
 8 Model in the DAC current and the mismatch record
-===========================================
+==================================================
 
 8.1 The law alone misses codes near full weight
    The model now holds each tap's DAC as its code-0 fraction and one
@@ -745,8 +745,8 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
 8.2 Taps load each other at the summing node
    Tap 2's gain at +31 read 0.33432 with the other taps at code 0 and
    0.33538 with them at full code, and 0.33449 with them at 16. The other
-   taps' loading of the summing node grows with their |x|, by about
-   -8.4e-4 |x|^3 each at typical. It scales every tap alike, so a notch does
+   taps' loading of the summing node grows with their ``|x|``, by about
+   ``-8.4e-4 |x|^3`` each at typical. It scales every tap alike, so a notch does
    not see it, but the DC runs set all five taps to one code to share an
    operating point, which would have read full code 0.3 % high against the
    bits. One more operating point with unequal codes (31, 16, -31, -16, 8)
@@ -999,6 +999,58 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    5.1 minutes and met model_tap_error (0.0932 dB) and
    tap_response_agreement (0.0631 dB). The model bench is back at 20
    minutes.
+
+8.18 A lower test code, tried on stored operating points
+   The next step of 8.15, a lower test code, was tried before building it,
+   on the operating points that the record of commit 087cf8a stored for
+   fast -20 C samples 202600001 and 202600003 and typical 27 C sample
+   202600006 (one-off scripts outside the project, on the code of commit
+   ab01067 with the stored nominal fits of that record). The points at
+   plus and minus 20 were interpolated linearly from those at plus and
+   minus 31 about their mean, the readings taken by the record's own
+   arithmetic with the sample's dither, the fit allowed 1000 evaluations,
+   and the codes scored by the sample's whole-circuit AC. Each cell gives
+   the notch at 4, 5 and 6 GHz.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 24 24 24
+
+      * - Sample
+        - Record, test code 31 (dB)
+        - Test code 20 (dB)
+        - Test code 20, readings without noise (dB)
+      * - fast -20 C, 202600001
+        - 15.2 / 26.4 / 29.2
+        - 20.7 / 20.9 / 28.5
+        - not run
+      * - fast -20 C, 202600003
+        - 8.3 / 26.5 / 20.5
+        - 15.6 / 19.5 / 23.1
+        - 28.1 / 19.5 / 15.7
+      * - typical 27 C, 202600006
+        - 22.0 / 29.1 / 30.7
+        - not run
+        - 24.1 / 28.0 / 31.0 (test code 31)
+
+   The readings without noise are the dithered searches' expectation
+   (model/calibration.py's expected_count with a linear ruler of the
+   sample's mean trim step), so they hold no sampling noise at all. At
+   test code 20 the largest output of sample 202600003 is 26.4 trim steps
+   and nothing clips, yet the model's best fit still leaves 1.27 counts
+   rms of those noise-free readings unexplained (0.53 counts at typical),
+   where the averaged readings carry about 1 count of noise. A lower test
+   code raises the worst target of the two fast samples from 8.3 and 15.2
+   dB to 15.6 and 20.7 dB, but neither it nor noise-free readings reach
+   25 dB at fast -20 C: what limits the calibrated notch there is the
+   model's description of a mismatched part (each tap's DAC units and
+   path gain corrected, its compression law and its code-dependent
+   feedthrough taken from the nominal fit), not the readings. At T = 20
+   the fit on sample 202600003 needed 563 evaluations, more than the 200
+   that the project allows. The lower test code was therefore not built;
+   the next lever is a model that can follow the readings (each tap's
+   compression law and feedthrough among the corrections), or the longer
+   delay of the architecture's section 11.4.
 
 9 Test DAC and weight reading
 =============================
