@@ -178,8 +178,8 @@ mismatch: all
 	    --samples $(SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) --out build/signoff/mismatch_fast \
 	    > build/mismatch_fast.log 2>&1 & \
 	wait; cat build/mismatch_typical.log build/mismatch_fast.log
-	$(PYTHON) -m benches.mismatch record build/signoff/mismatch_typical/spec/mismatch/*/mismatch.json \
-	    build/signoff/mismatch_fast/spec/mismatch/*/mismatch.json
+	$(PYTHON) -m benches.mismatch record build/signoff/mismatch_typical/spec/mismatch/*/ \
+	    build/signoff/mismatch_fast/spec/mismatch/*/
 	$(PYTHON) -m doc.mismatch_table
 
 # ----------------------------------------------------------------------

@@ -251,6 +251,43 @@ def sample_row(corner, temp, seed, source, scored, target, codes, depth, note=""
             "notch_db": "" if depth is None else round(depth, 3), "note": note}
 
 
+STOPPED = "not run: the sample stopped before this was scored (its time limit or a crash; see its command.log)"
+
+
+def planned_rows(corner, temp, seed, note=STOPPED):
+    """Every row that a sample gives, each not run with note until it is scored."""
+    rows = [sample_row(corner, temp, seed, source, temp, t, None, None, note)
+            for source in ("nominal fit", "calibration") for t in TARGETS]
+    if temp == CALIBRATION_TEMP:
+        rows += [sample_row(corner, temp, seed, "calibration at %g C" % temp, other, t, None, None, note)
+                 for other in OTHER_TEMPS for t in TARGETS]
+    return rows
+
+
+class SampleRecord:
+    """A sample's rows in its mismatch.json, written again as each stage is scored.
+
+    A sample stopped by its time limit keeps what it scored, and the rest
+    of its rows say that it stopped.
+    """
+
+    def __init__(self, folder, corner, temp, seed):
+        self.path = folder / "mismatch.json"
+        self.rows = planned_rows(corner, temp, seed)
+        self.write()
+
+    def put(self, rows):
+        for row in rows:
+            key = (row["codes_from"], row["scored_at_c"], row["target_ghz"])
+            index = next(i for i, r in enumerate(self.rows)
+                         if (r["codes_from"], r["scored_at_c"], r["target_ghz"]) == key)
+            self.rows[index] = row
+        self.write()
+
+    def write(self):
+        self.path.write_text(json.dumps(self.rows, indent=1))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/mismatch")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -264,6 +301,7 @@ def main():
     header, netlist = ngspice.header_and_netlist()
     includes = header_lines(folder)
     nominal = EqualizerModel.load(stored_fit(corner, temp))
+    saved = SampleRecord(folder, corner, temp, seed)
 
     # calibration from the sample's operating points
     part, note = None, ""
@@ -307,6 +345,7 @@ def main():
         rows += [sample_row(corner, temp, seed, "calibration", temp, t, None, None, note) for t in TARGETS]
     else:
         print("notch_calibrated_db = %s" % figure(worst(depths, [name for name, _, _ in plan[len(TARGETS):]])))
+    saved.put(rows)
 
     # a 27 C calibration at the ends of the range
     complete = part is not None and not failures
@@ -327,18 +366,24 @@ def main():
             except (MeasureError, ngspice.SimulationError) as err:
                 complete = False
                 print("calibration at %g C scored at %g C: not run: %s" % (temp, other, err))
-                rows += [sample_row(corner, temp, seed, source, other, t, None, None, "not run: %s" % err)
-                         for t in TARGETS]
+                failed = [sample_row(corner, temp, seed, source, other, t, None, None, "not run: %s" % err)
+                          for t in TARGETS]
+                rows += failed
+                saved.put(failed)
                 continue
             complete = complete and not failures
+            scored = []
             for name, target, codes in plan:
                 print("notch_%s_db = %s" % (name, figure(depths[name])))
-                rows.append(sample_row(corner, temp, seed, source, other, target, codes, depths[name],
-                                       "not run: %s" % failures[name] if name in failures else ""))
+                scored.append(sample_row(corner, temp, seed, source, other, target, codes, depths[name],
+                                         "not run: %s" % failures[name] if name in failures else ""))
+            rows += scored
+            saved.put(scored)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
     print("cpu_minutes = %.2f" % (used / 60))
-    (folder / "mismatch.json").write_text(json.dumps(rows, indent=1))
+    if len(rows) != len(saved.rows):
+        raise MeasureError("the sample scored %d rows of the %d planned" % (len(rows), len(saved.rows)))
     if not complete:
         sys.exit(1)
 
@@ -362,15 +407,39 @@ def median(values):
     return float(np.median(values)) if values else math.nan
 
 
-def record(files, output=RECORD):
-    """Gather every sample's rows into the record, with the median and worst of each set."""
+SAMPLE_FOLDER = re.compile(r"^(\w+)_temp_(-?[0-9.]+)_sample_(\d+)$")
+LEFT_NOTHING = "not run: the sample left no mismatch.json (it stopped before its first row; see its command.log)"
+
+
+def sample_rows(path):
+    """The rows of a sample's mismatch.json, or of its run folder.
+
+    A folder without mismatch.json gives every planned row as not run, so
+    that a sample that stopped early stays in the record.
+    """
+    path = Path(path)
+    if path.is_dir():
+        match = SAMPLE_FOLDER.match(path.name)
+        if not match:
+            raise MeasureError("%s is not a sample's run folder (CORNER_temp_T_sample_SEED)" % path)
+        if not (path / "mismatch.json").is_file():
+            return planned_rows(match.group(1), float(match.group(2)), match.group(3), LEFT_NOTHING)
+        path = path / "mismatch.json"
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as err:
+        raise MeasureError("cannot read %s (%s)" % (path, err)) from None
+
+
+def record(paths, output=RECORD):
+    """Gather every sample's rows into the record, with the median and worst of each set.
+
+    paths are the samples' run folders or their mismatch.json files.
+    """
     name = commit()
     rows = []
-    for path in files:
-        try:
-            rows += json.loads(Path(path).read_text())
-        except (OSError, ValueError) as err:
-            raise MeasureError("cannot read %s (%s)" % (path, err)) from None
+    for path in paths:
+        rows += sample_rows(path)
     if not rows:
         raise MeasureError("no sample left a mismatch.json")
     summary = []

@@ -234,3 +234,37 @@ def test_a_code_set_that_always_stops_is_kept_with_its_reason(monkeypatch, tmp_p
     depths, failures = notch_runs(tmp_path, "", PLAN)
     assert depths == {"nominal_4ghz": 12.0, "calibrated_4ghz": None}
     assert failures == {"calibrated_4ghz": "calibrated_4ghz_alone_direct: timestep too small"}
+
+
+def test_a_sample_folder_without_rows_stays_in_the_record(tmp_path):
+    from benches.mismatch import record, sample_row
+    done = tmp_path / "typical_temp_27.0_sample_202600002"
+    done.mkdir()
+    (done / "mismatch.json").write_text(__import__("json").dumps(
+        [sample_row("typical", 27.0, "202600002", "nominal fit", 27.0, 4e9, [31, -12, -31, -23, 31], 9.5)]))
+    stopped = tmp_path / "typical_temp_27.0_sample_202600001"
+    stopped.mkdir()
+    output = tmp_path / "record.csv"
+    record([stopped, done], output)
+    text = output.read_text()
+    assert "typical,27.0,202600001,nominal fit,27.0,4.0,,,not run: the sample left no mismatch.json" in text
+    assert "typical,27.0,202600001,calibration at 27 C,85.0,6.0,,,not run: the sample left no" in text
+    assert "median,nominal fit,27.0,4.0,,9.5,1 of 2 samples" in text
+
+
+def test_a_folder_that_is_not_a_sample_fails(tmp_path):
+    from benches.mismatch import record
+    with pytest.raises(MeasureError):
+        record([tmp_path], tmp_path / "record.csv")
+
+
+def test_a_sample_keeps_its_planned_rows_until_scored(tmp_path):
+    import json
+    from benches.mismatch import SampleRecord, sample_row, STOPPED
+    saved = SampleRecord(tmp_path, "fast", -20.0, "202600005")
+    rows = json.loads((tmp_path / "mismatch.json").read_text())
+    assert len(rows) == 6 and all(r["note"] == STOPPED for r in rows)
+    saved.put([sample_row("fast", -20.0, "202600005", "calibration", -20.0, 5e9, [31, -1, -31, -20, 31], 21.0)])
+    rows = json.loads((tmp_path / "mismatch.json").read_text())
+    scored = [r for r in rows if r["note"] != STOPPED]
+    assert len(rows) == 6 and len(scored) == 1 and scored[0]["notch_db"] == 21.0
