@@ -1052,6 +1052,27 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    compression law and feedthrough among the corrections), or the longer
    delay of the architecture's section 11.4.
 
+8.19 Samples stopped by the record's time limit left nothing
+   In ``make mismatch`` on commit ab01067, ten samples ran at once on the
+   eight cores (JOBS=5 a corner) with one-off analyses beside them. Typical
+   samples took about 35 minutes. Five samples passed the bench's
+   60-minute limit and were stopped: typical 202600001 and 202600005 while
+   scoring their 27 C calibration at -20 C, where a code set's operating
+   point stops and is retried alone, fast 202600001 in the same retries of
+   its nominal codes, fast 202600002 in its whole-circuit run and fast
+   202600005. A sample wrote its mismatch.json only at its end, and the
+   record read only the files that existed, so a stopped sample left no
+   row and would have dropped out of the record's counts unseen. Each
+   sample now writes every planned row first, as not run, and replaces
+   each stage's rows as it scores them; the record takes the samples' run
+   folders and lists a folder without rows as not run with its reason;
+   and a sample has 120 minutes. The five stopped samples were finished
+   from the operating points that they had stored, by a one-off script
+   outside the project that runs the bench's main on commit 8e95f22; the
+   scoring of typical 202600001 at -20 C and the whole-circuit run of fast
+   202600002 were stopped after 57 minutes, and their rows say so
+   (datasheet, section 4.7).
+
 9 Test DAC and weight reading
 =============================
 

@@ -1,7 +1,7 @@
 .. Written by python3 -m doc.mismatch_table from doc/mismatch.csv; do not edit.
 
 The notches of each sample at 4, 5 and 6 GHz are listed in the table below
-(doc/mismatch.csv, written by python3 -m benches.mismatch record (make mismatch) at commit 2613e0b+local changes).
+(doc/mismatch.csv, written by python3 -m benches.mismatch record (make mismatch) at commit 8e95f22).
 
 .. list-table::
    :header-rows: 1
@@ -49,10 +49,40 @@ The notches of each sample at 4, 5 and 6 GHz are listed in the table below
      - 22.0 / 29.1 / 30.7
      - 25.9 / 24.1 / 24.2
      - 22.0 / 25.3 / 29.0
+   * - typical 27 C
+     - 202600007
+     - 8.7 / 12.0 / 15.4
+     - 19.1 / 34.9 / 26.6
+     - 24.2 / 21.9 / 26.3
+     - 20.5 / 26.6 / 27.5
+   * - typical 27 C
+     - 202600008
+     - 10.4 / 14.4 / 18.0
+     - 16.7 / 18.6 / 18.2
+     - 14.3 / 17.3 / 19.0
+     - 12.3 / 20.1 / 23.3
+   * - typical 27 C
+     - 202600009
+     - 47.9 / 29.8 / 24.8
+     - 24.0 / 25.0 / 26.2
+     - 19.8 / 18.8 / 24.3
+     - 21.1 / 23.4 / 26.4
+   * - typical 27 C
+     - 202600010
+     - 14.0 / 17.2 / 20.7
+     - 44.8 / 31.7 / 35.8
+     - 23.7 / 34.8 / 27.4
+     - 38.5 / 34.9 / 38.0
    * - fast -20 C
      - 202600001
      - -5.9 / 3.4 / 9.8
      - 15.2 / 26.4 / 29.2
+     -
+     -
+   * - fast -20 C
+     - 202600002
+     - not run
+     - not run
      -
      -
    * - fast -20 C
@@ -64,6 +94,42 @@ The notches of each sample at 4, 5 and 6 GHz are listed in the table below
    * - fast -20 C
      - 202600004
      - -19.1 / -3.8 / 4.2
+     - not run
+     -
+     -
+   * - fast -20 C
+     - 202600005
+     - 7.8 / 14.0 / 17.0
+     - not run
+     -
+     -
+   * - fast -20 C
+     - 202600006
+     - 8.6 / 13.1 / 15.7
+     - not run
+     -
+     -
+   * - fast -20 C
+     - 202600007
+     - 5.6 / 8.6 / 10.8
+     - not run
+     -
+     -
+   * - fast -20 C
+     - 202600008
+     - 6.3 / 9.8 / 12.5
+     - 20.5 / 30.1 / 37.7
+     -
+     -
+   * - fast -20 C
+     - 202600009
+     - 12.6 / 17.6 / 19.0
+     - 15.2 / 22.0 / 25.5
+     -
+     -
+   * - fast -20 C
+     - 202600010
+     - 8.6 / 13.9 / 16.3
      - not run
      -
      -
@@ -87,43 +153,43 @@ target and for each sample's worst target, with the number of samples that have 
      - Samples
    * - typical 27 C
      - nominal, median / worst
-     - 8.6 / 3.5
-     - 13.5 / 10.0
+     - 10.6 / 3.5
+     - 14.3 / 10.0
      - 19.8 / 14.8
-     - 8.6 / 3.5
-     - 6 of 6
+     - 10.6 / 3.5
+     - 10 of 10
    * - typical 27 C
      - calibrated, median / worst
-     - 27.6 / 22.0
-     - 28.0 / 24.2
-     - 32.0 / 30.7
-     - 24.5 / 22.0
-     - 5 of 6
+     - 24.5 / 16.7
+     - 28.0 / 18.6
+     - 30.7 / 18.2
+     - 24.2 / 16.7
+     - 9 of 10
    * - typical 27 C
      - 27 C calibration at -20 C, median / worst
-     - 23.9 / 18.0
-     - 23.6 / 21.5
-     - 26.8 / 24.2
-     - 23.0 / 18.0
-     - 4 of 6
+     - 22.8 / 14.3
+     - 22.5 / 17.3
+     - 26.4 / 19.0
+     - 21.9 / 14.3
+     - 8 of 10
    * - typical 27 C
      - 27 C calibration at 85 C, median / worst
-     - 24.5 / 19.4
-     - 28.2 / 25.3
-     - 29.7 / 25.9
-     - 24.5 / 19.4
-     - 4 of 6
+     - 21.6 / 12.3
+     - 27.2 / 20.1
+     - 28.2 / 23.3
+     - 21.6 / 12.3
+     - 8 of 10
    * - fast -20 C
      - nominal, median / worst
-     - -7.0 / -19.1
-     - 3.4 / -3.8
-     - 9.8 / 4.2
-     - -7.0 / -19.1
-     - 3 of 3
+     - 6.3 / -19.1
+     - 9.8 / -3.8
+     - 12.5 / 4.2
+     - 6.3 / -19.1
+     - 9 of 10
    * - fast -20 C
      - calibrated, median / worst
-     - 11.8 / 8.3
-     - 26.5 / 26.4
-     - 24.9 / 20.5
-     - 11.8 / 8.3
-     - 2 of 3
+     - 15.2 / 8.3
+     - 26.5 / 22.0
+     - 27.4 / 20.5
+     - 15.2 / 8.3
+     - 4 of 10

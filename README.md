@@ -97,7 +97,7 @@ The make targets are listed in the table below.
 | `make layout_plot` | doc/delay_line_layout.png from the drawn line |
 | `make flow` | the logic through the stock OpenROAD flow at the slow and fast corners (build/flow), with its slacks and routing violations |
 | `make crossed` | the crossed corners, outside CI (signoff/crossed/corners.toml) |
-| `make mismatch` | the notch of mismatch samples at typical 27 C and fast -20 C with nominal and calibrated codes, outside CI, into doc/mismatch.csv (`SAMPLES=`, `JOBS=`) |
+| `make mismatch` | the notch of mismatch samples at typical 27 C and fast -20 C with nominal and calibrated codes, outside CI, into doc/mismatch.csv and the datasheet's tables (`SAMPLES=`, `JOBS=`); its goal of a 25 dB median with calibrated codes is not met (datasheet, section 4.7) and stands in `signoff/pending` |
 
 ## CI time
 
