@@ -18,25 +18,25 @@ in_p/n -> input_buffer -> delay_stage -> delay_stage -> delay_stage -> delay_sta
 
 ## Results
 
-The datasheet (doc/datasheet.rst, section 4.1) gives every row's worst figure, its corner and its netlist from the `signoff run` of `.ci/run` on a clean clone of commit 2f54014, which took 2794 s of wall time on 8 cores and ended with SIGNOFF PASS on both configurations. The main figures of that run are listed in the table below.
+The datasheet (doc/datasheet.rst, section 4.1) gives every row's worst figure, its corner and its netlist from the `signoff run` of `.ci/run` on a clean clone of commit 96f9d3d with an empty HOME, which took 4107 s of wall time on 8 cores and ended with SIGNOFF PASS on both configurations. The main figures of that run are listed in the table below.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Notch between 4 and 6 GHz below the 300 MHz gain, codes chosen by the model, typical | at least 25 dB | 36.579 dB | typical | extracted line, other blocks schematic |
-| Notch between 4 and 6 GHz below the 300 MHz gain, codes chosen by the model, every corner, extracted line | at least 18 dB | 26.953 dB | fast temp=-20 | extracted line, other blocks schematic |
-| Notch between 4 and 6 GHz below the 300 MHz gain, 200 mVppd sine at the pins, codes chosen by the model, typical | at least 25 dB | 27.953 dB | typical | extracted line, other blocks schematic |
-| Notch between 4 and 6 GHz below the 300 MHz gain, 200 mVppd sine at the pins, codes chosen by the model, every corner | at least 18 dB | 20.044 dB | fast temp=-20 | extracted line, other blocks schematic |
-| Last-tap -3 dB bandwidth, every corner, extracted line | at least 7 GHz | 10.46 GHz | slow temp=85 | extracted line, other blocks schematic |
-| Untrimmed zero-weight feedthrough below full weight at 1 GHz, worst tap, every corner and mismatch | at least 26 dB | 31.11 dB | slow sample 7 | schematic taps, DACs and summer |
-| Output offset magnitude after trim, every corner and mismatch | at most 5 mV | 2.074 mV | slow sample 3 | extracted line, other blocks schematic |
+| Notch between 4 and 6 GHz below the 300 MHz gain, codes chosen by the model, typical | at least 25 dB | 37.618 dB | typical | extracted line, other blocks schematic |
+| Notch between 4 and 6 GHz below the 300 MHz gain, codes chosen by the model, every corner, extracted line | at least 18 dB | 33.028 dB | slow temp=-20 | extracted line, other blocks schematic |
+| Notch between 4 and 6 GHz below the 300 MHz gain, 200 mVppd sine at the pins, codes chosen by the model, typical | at least 25 dB | 33.566 dB | typical | extracted line, other blocks schematic |
+| Notch between 4 and 6 GHz below the 300 MHz gain, 200 mVppd sine at the pins, codes chosen by the model, every corner | at least 18 dB | 24.494 dB | fast temp=-20 | extracted line, other blocks schematic |
+| Last-tap -3 dB bandwidth, every corner, extracted line | at least 7 GHz | 9.964 GHz | slow temp=85 | extracted line, other blocks schematic |
+| Untrimmed zero-weight feedthrough below full weight at 1 GHz, worst tap, every corner and mismatch | at least 26 dB | 29.451 dB | fast sample 2 | schematic taps, DACs and summer |
+| Output offset magnitude after trim, every corner and mismatch | at most 5 mV | 2.53 mV | fast sample 10 | extracted line, other blocks schematic |
 | From power-down release to bias settled and trim complete, with the logic | at most 2 us | 1.731 us | typical | extracted line, other blocks schematic, logic RTL in co-simulation |
-| Power-down current from every supply, bench reference excluded | at most 10 uA | 6.9637 uA | fast | extracted line, other blocks schematic, logic gates |
-| Active power from every supply | at most 260 mW | 244.89 mW | typical | extracted line, other blocks schematic, logic gates |
-| Largest collector-emitter voltage of any npn in operation | at most 1.5 V | 1.3992 V | slow temp=-20 | extracted line, other blocks schematic |
-| Phase margin of every Cherry-Hooper shunt loop | at least 45 deg | 76.8 deg | fast temp=-20 | schematic stages with the extracted wire loads |
-| Each tap alone, model against transistors, up to 6 GHz | at most 1.5 dB | 0.0778 dB | typical | Verilog-A model against the extracted line, other blocks schematic |
-| Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.4751 ns | slow and fast Liberty | routed gate netlist |
-| Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.1106 ns | slow and fast Liberty | routed gate netlist |
+| Power-down current from every supply, bench reference excluded | at most 10 uA | 8.8478 uA | fast | extracted line, other blocks schematic, logic gates |
+| Active power from every supply | at most 260 mW | 245.62 mW | typical | extracted line, other blocks schematic, logic gates |
+| Largest collector-emitter voltage of any npn in operation | at most 1.5 V | 1.4074 V | fast temp=-20 | extracted line, other blocks schematic |
+| Phase margin of every Cherry-Hooper shunt loop | at least 45 deg | 76.86 deg | fast temp=-20 | schematic stages with the extracted wire loads |
+| Each tap alone, model against transistors, up to 6 GHz | at most 1.5 dB | 0.0938 dB | fast | Verilog-A model against the extracted line, other blocks schematic |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.1976 ns | slow and fast Liberty | routed gate netlist |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.1162 ns | slow and fast Liberty | routed gate netlist |
 | Violations left after detailed routing | at most 0 | 0 | routed layout | routed layout |
 | Overshoot at each of the four tap points of the step that 200 mVppd at the pins leaves at the line input, each point loaded by a tap input as in the core, extracted line alone | at most 20 % | 9.028 % | fast temp=-20 | extracted line alone |
 
@@ -101,22 +101,23 @@ The make targets are listed in the table below.
 
 ## CI time
 
-CI ran in 2794 s of wall time on 8 cores (commit 2f54014), against the 30 minutes that the design review asks (DR-20), so that target is not met. The clean-clone run of commit 5edeb3c, with the test DAC, the weight reading's bench, the five-tap fit and the noise runs, spent 3798 s on the equalizer's rows alone and lost the wake run at slow to its 20-minute limit (doc/design_notes.rst 11.4), so the wake bench now has 30 minutes; the figures and the table below are still those of 2f54014. The clean-clone run of commit 00c6a2c (the weight reading at thirteen states and the readings' levels measured by six more operating points in every fit) was started while mismatch samples ran beside it, two of them with numpy on every core: pytest passed (304), the drawn line signed off, and 20 of the equalizer's 25 rows were met, but every notch run but the typical one and the model run at slow passed their 20-minute limit and gave no value; two of the three planted faults were caught and the third was not judged, because its row had no value on the clean run, so the equalizer ended SIGNOFF FAIL and `.ci/run` exited 1 after 6687 s (design notes 8.16). The six operating points took 3.3 minutes of the line run at slow -20 C on a quiet machine, so the notch and model benches now have 30 minutes, as the wake bench has; no CI run has used that limit yet. The equalizer's rows took 2281 s and its planted faults another 487 s after them, most of it the model bench at three corners on the faulty copy. Every run finished within half of its limit; the longest were a wake run (9.8 minutes) and a notch run (7.6 minutes). doc/design_notes.rst (5.7 and 7.15) gives what was tried. The CPU minutes of each bench in that run are listed in the table below, with the longest single run (span from a run's first file to its last). The flow runs on two threads, 345 s of CPU time in 256 s.
+`.ci/run` on a clean clone of commit 96f9d3d with an empty HOME, on an otherwise idle machine, exited 0 after 4107 s of wall time on 8 cores: pytest passed (315 tests, 471 s), the drawn line signed off, and the equalizer met its 25 rows in 2962 s and caught its four planted faults in 662 s after them, with `signoff/pending` holding only the mismatch record's goal, which CI does not run. That is far from the 30 minutes that the design review asks (DR-20), so that target is not met. The runs of 375 CPU minutes in all keep eight cores busy, so the wall time follows the CPU time: the trim bench's thirty mismatch runs (110 minutes), the notch bench at seven corners and temperatures (77 minutes, each fit with the six operating points of the readings' levels), the wake, feedthrough, headroom, model and calibration benches. Against the 293 CPU minutes of 2f54014 that is 82 more (28 %), above the tenth that the weight-calibration work was allowed: the calibration bench (24 minutes), the notch bench (34 more, with its noise runs and the readings' levels), the model bench (12 more, five taps fitted instead of one), and the trim and wake benches on the larger core (16 and 6.5 more). Every run finished within its limit; the longest were a wake run (17.5 of 30 minutes), a notch run (13.8 of 30) and a model run (11.6 of 20). Earlier runs: 2794 s at commit 2f54014, before the test DAC and the weight reading; commit 00c6a2c, started with mismatch samples beside it, lost its notch runs to their limits and exited 1 (doc/design_notes.rst 8.16), after which only the notch bench's fit measures the readings' levels (8.17). doc/design_notes.rst (5.7 and 7.15) gives what was tried to shorten CI. The CPU minutes of each bench in the run of 96f9d3d are listed in the table below (written by `python3 -m doc.bench_minutes`), with the longest single run (span from a run's first file to its last). The flow runs on two threads.
 
 | Configuration | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|
-| delay_line | line_step | 6 | 2.3 | 0.5 |
-| equalizer | bandwidth | 6 | 2.5 | 0.6 |
-| equalizer | comparator | 6 | 1.4 | 0.2 |
-| equalizer | feedthrough | 30 | 36.1 | 2.1 |
-| equalizer | flow | 1 | 4.3 | 4.3 |
-| equalizer | headroom | 6 | 35.0 | 6.4 |
+| delay_line | line_step | 6 | 1.7 | 0.4 |
+| equalizer | bandwidth | 6 | 2.7 | 0.6 |
+| equalizer | calibration | 3 | 24.2 | 8.1 |
+| equalizer | comparator | 6 | 1.0 | 0.2 |
+| equalizer | feedthrough | 30 | 34.3 | 2.2 |
+| equalizer | flow | 1 | 5.8 | 5.8 |
+| equalizer | headroom | 6 | 32.2 | 5.7 |
 | equalizer | logic | 1 | 0.0 | 0.0 |
-| equalizer | model | 3 | 12.7 | 5.3 |
-| equalizer | notch | 7 | 43.4 | 7.6 |
-| equalizer | power | 1 | 3.9 | 3.9 |
-| equalizer | powerdown | 1 | 3.0 | 3.0 |
-| equalizer | stability | 6 | 27.7 | 7.4 |
-| equalizer | trim | 30 | 93.4 | 5.9 |
-| equalizer | wake | 3 | 27.4 | 9.8 |
-| all | | 107 | 292.9 | |
+| equalizer | model | 3 | 24.7 | 11.6 |
+| equalizer | notch | 7 | 77.1 | 13.8 |
+| equalizer | power | 1 | 3.7 | 3.7 |
+| equalizer | powerdown | 1 | 3.7 | 3.7 |
+| equalizer | stability | 6 | 20.6 | 4.3 |
+| equalizer | trim | 30 | 109.6 | 7.7 |
+| equalizer | wake | 3 | 33.9 | 17.5 |
+| all | | 110 | 375.1 | |
