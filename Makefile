@@ -12,9 +12,9 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= typical
 TARGET_GHZ ?= 5
 
-.PHONY: all logic layout model layout_plot flow test pytest signoff codes amplitude channel crossed mismatch plots clean
+.PHONY: all logic layout model routed layout_plot flow test pytest signoff codes amplitude channel crossed mismatch plots clean
 
-all: logic layout model
+all: logic layout model routed
 
 # ----------------------------------------------------------------------
 # Logic: simulation image for d_cosim and gate netlist
@@ -53,7 +53,20 @@ $(MODEL_OSDI): model/equalizer.va
 # Logic through the stock OpenROAD flow, into build/flow
 # ----------------------------------------------------------------------
 
-flow:
+# The flow places and routes the gate netlist that logic/ synthesises. Its
+# final netlist is written as SPICE on the kit's cells, which the
+# power-down bench runs; the flow bench reads its reports.
+FLOW_V := build/flow/results/ihp-sg13g2/equalizer_control/base/6_final.v
+FLOW_IN := build/logic/equalizer_control_gates.v $(wildcard flow/*)
+
+routed: logic
+	$(MAKE) --no-print-directory $(FLOW_V)
+	$(MAKE) -C logic routed
+
+$(FLOW_V): $(FLOW_IN)
+	flow/run.sh
+
+flow: routed
 	$(PYTHON) -m benches.flow
 
 # ----------------------------------------------------------------------

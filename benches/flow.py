@@ -1,19 +1,19 @@
 # ----------------------------------------------------------------------
 # flow.py               Slack and routing figures from the logic's flow
 # ----------------------------------------------------------------------
+#
+# Reads the reports that flow/run.sh leaves in build/flow, which make all
+# runs before the sign-off, because the power-down bench needs the routed
+# block too.
 
 import json
 import re
-import resource
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 from benches.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "flow" / "run.sh"
 WORK = ROOT / "build" / "flow"
 DESIGN = Path("ihp-sg13g2") / "equalizer_control" / "base"
 CORNERS = ("slow", "fast")
@@ -143,14 +143,8 @@ def read(path):
 
 
 def main():
-    start = time.monotonic()
-    result = subprocess.run([str(SCRIPT)], cwd=ROOT)
-    wall = time.monotonic() - start
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.returncode != 0:
-        raise MeasureError("flow/run.sh stopped with status %d" % result.returncode)
-    print("# flow: %.0f s wall, %.0f s CPU" % (wall, usage.ru_utime + usage.ru_stime))
-
+    if not WORK.is_dir():
+        raise MeasureError("build/flow is missing (run make flow)")
     reports = WORK / "reports" / DESIGN
     results = WORK / "results" / DESIGN
     logs = WORK / "logs" / DESIGN

@@ -17,13 +17,13 @@ done
 rm -rf "$work"
 mkdir -p "$work"
 
-# Two threads, because CI runs the flow beside ngspice on the other cores.
+# make all runs the flow before any simulation, so it takes every core.
 # The steps run one after another whatever jobs an outer make was given.
 unset MAKEFLAGS MFLAGS
 if ! make -C "$FLOW_HOME" \
         DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" \
-        NUM_CORES=2 \
+        NUM_CORES="$(nproc)" \
         finish > "$work/flow.log" 2>&1; then
     tail -n 40 "$work/flow.log" >&2
     echo "error: the flow stopped, see build/flow/flow.log" >&2

@@ -33,7 +33,7 @@ PORTS      := clk rst_n pd cmp \
 # Targets
 # ----------------------------------------------------------------------
 
-.PHONY: all test clean
+.PHONY: all test routed clean
 
 all: $(BUILD)/$(TOP)_tb.vvp $(BUILD)/reset_tb.vvp $(BUILD)/$(TOP).vvp $(BUILD)/$(TOP).spice
 
@@ -91,16 +91,42 @@ $(BUILD)/cells_blackbox.v: $(CELL_SPICE) | $(BUILD)
 	    for (i = 3; i <= n; i++) printf "    inout %s;\n", $$i; \
 	    print "endmodule" }' $< > $@
 
+# $(call spice,TITLE,FLAT): the subcircuit of a flat write_spice netlist,
+# its ports in the order above and VDD VSS added to every cell
+define spice
+{ echo "* $(TOP) $(1) on sg13g2_stdcell"; \
+  echo ".subckt $(TOP) $(PORTS)"; \
+  sed -n -e 's/\.\([0-9][0-9]*\)/_\1/g' \
+         -e 's/^\(X.*\) \(sg13g2_[a-z0-9_]*\)$$/\1 VDD VSS \2/p' \
+         -e '/^V[0-9]* [^ ]* [^ ]* DC 0$$/p' $(2); \
+  echo ".ends $(TOP)"; }
+endef
+
 $(BUILD)/$(TOP).spice: $(BUILD)/cells_blackbox.v $(BUILD)/$(TOP)_gates.v
 	yosys -q -p "read_verilog $^; hierarchy -top $(TOP); \
 	    write_spice -big_endian -neg VSS -pos VDD -top $(TOP) $(BUILD)/$(TOP)_flat.spice"
 	@awk 'NF && $$1 !~ /^[X*]/ { print FILENAME ": not a cell: " $$0; bad = 1 } END { exit bad }' \
 	    $(BUILD)/$(TOP)_flat.spice
-	{ echo "* $(TOP) gate netlist on sg13g2_stdcell"; \
-	  echo ".subckt $(TOP) $(PORTS)"; \
-	  sed -n -e 's/\.\([0-9][0-9]*\)/_\1/g' \
-	         -e 's/^\(X.*\) \(sg13g2_[a-z0-9_]*\)$$/\1 VDD VSS \2/p' $(BUILD)/$(TOP)_flat.spice; \
-	  echo ".ends $(TOP)"; } > $@
+	$(call spice,gate netlist,$(BUILD)/$(TOP)_flat.spice) > $@
+
+# ----------------------------------------------------------------------
+# The routed block, from the flow's final netlist (make flow)
+# ----------------------------------------------------------------------
+
+# Outputs that the layout joins by a wire come out of write_spice as 0 V
+# sources, which are kept. Fill cells carry no transistors and are not
+# in the final netlist.
+FLOW_V := ../build/flow/results/ihp-sg13g2/$(TOP)/base/6_final.v
+
+routed: $(BUILD)/$(TOP)_routed.spice
+
+$(BUILD)/$(TOP)_routed.spice: $(BUILD)/cells_blackbox.v $(FLOW_V)
+	yosys -q -p "read_verilog $^; hierarchy -top $(TOP); \
+	    write_spice -big_endian -neg VSS -pos VDD -top $(TOP) $(BUILD)/$(TOP)_routed_flat.spice"
+	@awk 'NF && $$1 !~ /^[X*]/ && !($$1 ~ /^V/ && NF == 5 && $$4 == "DC" && $$5 == "0") { \
+	    print FILENAME ": not a cell or a joint: " $$0; bad = 1 } END { exit bad }' \
+	    $(BUILD)/$(TOP)_routed_flat.spice
+	$(call spice,routed block,$(BUILD)/$(TOP)_routed_flat.spice) > $@
 
 clean:
 	rm -rf $(BUILD)

@@ -31,6 +31,42 @@ def test_powerdown_counts_the_input_pins_in_either_direction():
     assert figures["pd_in_ua"] == pytest.approx(3.0)
 
 
+def test_powerdown_takes_the_worst_stretch_of_the_clock():
+    # vdig draws 7 uA with the clock running, 6 uA stopped low and 6.5 uA
+    # stopped high, after a spike at the start of each stretch
+    time = np.linspace(0, 240e-9, 2401)
+    vdig = np.select([time < 80e-9, time < 160e-9], [-7e-6, -6e-6], -6.5e-6)
+    for start in (0.0, 80e-9, 160e-9):
+        vdig[(time >= start) & (time < start + 20e-9)] = -50e-6
+    table = {"time": time, "i_vcc": np.full_like(time, -2e-6), "i_vdig": vdig,
+             "i_sig_p": np.zeros_like(time), "i_sig_n": np.zeros_like(time)}
+    figures = current_figures([table], "powerdown", 3.3, 1.2)
+    assert figures["pd_clock_running_ua"] == pytest.approx(9.0)
+    assert figures["pd_clock_low_ua"] == pytest.approx(8.0)
+    assert figures["pd_clock_high_ua"] == pytest.approx(8.5)
+    assert figures["pd_current_ua"] == pytest.approx(9.0)
+    assert figures["pd_vdig_ua"] == pytest.approx(7.0)
+    assert supply.worst_stretch(figures) == "clock_running"
+
+
+def test_powerdown_run_short_of_its_last_stretch_fails():
+    time = np.linspace(0, 200e-9, 201)
+    table = {"time": time, "i_vcc": time, "i_vdig": time, "i_sig_p": time, "i_sig_n": time}
+    with pytest.raises(MeasureError):
+        current_figures([table], "powerdown", 3.3, 1.2)
+
+
+def test_clock_runs_then_stops_low_then_high():
+    words = supply.stopping_clock()[len("pwl("):-1].split()
+    points = [(float(t.rstrip("n")) * 1e-9, level) for t, level in zip(words[::2], words[1::2])]
+    high = lambda t: next(level for time, level in reversed(points) if time <= t) == "{vdig}"
+    # rising edges every 20 ns from 10 ns while running, as the pulse source
+    assert [high(t) for t in (5e-9, 15e-9, 25e-9, 35e-9, 75e-9)] == [False, True, False, True, True]
+    assert not any(high(t) for t in np.arange(81e-9, 160e-9, 1e-9))
+    assert all(high(t) for t in np.arange(161e-9, 240e-9, 1e-9))
+    assert supply.POWERDOWN_WINDOWS[-1][2] == pytest.approx(240e-9)
+
+
 def test_largest_vbe_in_both_orders():
     found = [("xq1", "c1", "b1", "e1"), ("xq2", "c2", "b2", "e2")]
     # xq1 has 0.1 V forward, xq2 0.15 V reverse, which counts as larger
@@ -49,9 +85,10 @@ def test_short_run_fails():
         current_figures([table, table], "power", 3.3, 1.2)
 
 
-def test_logic_instance_follows_the_gate_netlist():
-    assert supply.GATES.is_file(), "%s is missing; run make first" % supply.GATES
-    header = next(line for line in supply.GATES.read_text().splitlines() if line.startswith(".subckt"))
+@pytest.mark.parametrize("netlist", [supply.GATES, supply.ROUTED], ids=["synthesis", "routed"])
+def test_logic_instance_follows_the_gate_netlist(netlist):
+    assert netlist.is_file(), "%s is missing; run make first" % netlist
+    header = next(line for line in netlist.read_text().splitlines() if line.startswith(".subckt"))
     ports = header.split()[2:]
     lines = supply.logic("0", "lo").splitlines()
     start = next(i for i, line in enumerate(lines) if line.startswith("xlogic"))
