@@ -12,6 +12,10 @@ export VERILOG_FILES      = $(PROJECT_DIR)/logic/equalizer_control.sv
 export SDC_FILE           = $(FLOW_DIR)/equalizer_control.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The gate netlist of logic/Makefile, which maps for area, is placed as
+# it is. The flow's own synthesis maps for speed, with more cells to leak.
+export SYNTH_NETLIST_FILES = $(PROJECT_DIR)/build/logic/equalizer_control_gates.v
+
 # ----------------------------------------------------------------------
 # Liberty
 # ----------------------------------------------------------------------
@@ -45,12 +49,22 @@ export MAKE_TRACKS              = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL            =
 export ROUTING_LAYER_ADJUSTMENT = 0.3
 
-# Liberty's fanout limit of 8 binds the clock tree as well. At 100 um
-# between buffers the root drove all 16 leaf buffers.
-export CTS_CLUSTER_SIZE  = 8
-export CTS_BUF_DISTANCE  = 50
+# ----------------------------------------------------------------------
+# Power-down leakage
+# ----------------------------------------------------------------------
 
-export HOLD_SLACK_MARGIN = 0.1
+# Every cell leaks in power-down, about 6 nA a buffer and 20 nA a
+# flip-flop at fast and 85 C, against 10 uA for the whole macro. Ports
+# drive the logic directly, with their 20 fF load, and the clock tree is
+# built of sg13g2_buf_2 without dummy loads.
+export DONT_BUFFER_PORTS = 1
+
+# Liberty's fanout limit of 8 binds the clock tree as well.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                  -sink_clustering_size 8 -sink_clustering_max_diameter 60 \
+                  -distance_between_buffers 100 -buf_list {sg13g2_buf_2}
+
+export HOLD_SLACK_MARGIN = 0.02
 
 # ----------------------------------------------------------------------
 # Reports

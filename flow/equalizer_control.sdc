@@ -48,3 +48,8 @@ set_output_delay -clock clk -min 0.0     [all_outputs]
 # holds its reset value, so removal and gating-hold checks are left out.
 # Setup and recovery stay.
 set_false_path -hold -from [get_ports {pd rst_n}]
+
+# pd holds the clock gate's own clock high through an OR. Its inferred
+# gating check is left out, because a rise of pd clears every register
+# whatever the clock does, and a fall never makes a rising edge.
+set_false_path -from [get_ports pd] -to [get_pins clock_hold/B]

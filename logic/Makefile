@@ -7,7 +7,7 @@ CELL_ROOT  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 BUILD      := ../build/logic
 TOP        := equalizer_control
 
-CELL_V     := $(BUILD)/sg13g2_lgcp_1.v $(CELL_ROOT)/verilog/sg13g2_udp.v
+CELL_V     := $(BUILD)/sg13g2_lgcp_1.v $(BUILD)/sg13g2_or2_1.v $(CELL_ROOT)/verilog/sg13g2_udp.v
 CELL_LIB   := $(CELL_ROOT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(CELL_ROOT)/spice/sg13g2_stdcell.spice
 
@@ -44,10 +44,10 @@ test: $(BUILD)/$(TOP)_tb.vvp $(BUILD)/reset_tb.vvp
 $(BUILD):
 	mkdir -p $@
 
-# Only the clock gate is taken from the kit's cell models, because the
-# others carry ifnone paths that Icarus reports on every build.
-$(BUILD)/sg13g2_lgcp_1.v: $(CELL_ROOT)/verilog/sg13g2_stdcell.v | $(BUILD)
-	{ echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_lgcp_1 /,/^endmodule/p' $<; } > $@
+# Only the clock path's cells are taken from the kit's cell models,
+# because the others carry ifnone paths that Icarus reports on every build.
+$(BUILD)/sg13g2_%.v: $(CELL_ROOT)/verilog/sg13g2_stdcell.v | $(BUILD)
+	{ echo '`timescale 1ns/10ps'; sed -n '/^module sg13g2_$* /,/^endmodule/p' $<; } > $@
 
 $(BUILD)/$(TOP)_tb.vvp: $(TOP).sv $(TOP)_tb.sv $(CELL_V)
 	$(IVERILOG) -s $(TOP)_tb -o $@ $^

@@ -131,14 +131,25 @@ module equalizer_control #(
     // ------------------------------------------------------------------
 
     logic clear_n;
+    logic held_clk;
     logic gated_clk;
     logic [1:0] release_sync;
 
     assign clear_n = rst_n & ~pd;
 
+    // pd holds the gate's own clock high, because a running clock into the
+    // gate draws about 0.7 uA at fast and 85 C. A rise of pd late in the
+    // cycle can pass one short pulse while every register is being cleared,
+    // and a fall of pd never makes a rising edge.
+    sg13g2_or2_1 clock_hold (
+        .X (held_clk),
+        .A (clk),
+        .B (pd)
+    );
+
     sg13g2_lgcp_1 clock_gate (
         .GCLK (gated_clk),
-        .CLK  (clk),
+        .CLK  (held_clk),
         .GATE (~pd)
     );
 
@@ -150,6 +161,37 @@ module equalizer_control #(
     end
 
     assign pd_analog = ~release_sync[1];
+
+    // ------------------------------------------------------------------
+    // Input latches
+    // ------------------------------------------------------------------
+
+    // The customer's inputs may change right at the clock edge, which
+    // reaches the registers through the clock tree about 0.9 ns later at
+    // slow. Latches open while the gated clock is high meet that hold
+    // without delay cells, whose leakage would count in power-down, and
+    // close half a period later, when the inputs must have settled.
+    logic [5:0] tap_held0;
+    logic [5:0] tap_held1;
+    logic [5:0] tap_held2;
+    logic [5:0] tap_held3;
+    logic [5:0] tap_held4;
+    logic       cal_start_held;
+    logic [2:0] cal_tap_held;
+    logic [3:0] cal_state_held;
+
+    always_latch begin
+        if (gated_clk) begin
+            tap_held0      <= tap_code0;
+            tap_held1      <= tap_code1;
+            tap_held2      <= tap_code2;
+            tap_held3      <= tap_code3;
+            tap_held4      <= tap_code4;
+            cal_start_held <= cal_start;
+            cal_tap_held   <= cal_tap;
+            cal_state_held <= cal_state;
+        end
+    end
 
     // ------------------------------------------------------------------
     // Sequencer
@@ -205,7 +247,7 @@ module equalizer_control #(
     assign final_code = value_code(code_value(code)
                                    + half_rounded(code_value(second_code) - code_value(first_code)));
 
-    assign start_rise   = cal_start & ~start_seen;
+    assign start_rise   = cal_start_held & ~start_seen;
     // A search counts at the middle of the step it found, in half steps,
     // on the side of its first decision, which its sign bit keeps at
     // magnitude zero too.
@@ -242,7 +284,7 @@ module equalizer_control #(
             search_count  <= '0;
             result        <= '0;
         end else begin
-            start_seen <= cal_start;
+            start_seen <= cal_start_held;
 
             case (state)
                 SLEEP: begin
@@ -323,11 +365,11 @@ module equalizer_control #(
                                 end else begin
                                     second_code  <= code;
                                     cmp_swap     <= 1'b0;
-                                    loaded_code0 <= tap_code0;
-                                    loaded_code1 <= tap_code1;
-                                    loaded_code2 <= tap_code2;
-                                    loaded_code3 <= tap_code3;
-                                    loaded_code4 <= tap_code4;
+                                    loaded_code0 <= tap_held0;
+                                    loaded_code1 <= tap_held1;
+                                    loaded_code2 <= tap_held2;
+                                    loaded_code3 <= tap_held3;
+                                    loaded_code4 <= tap_held4;
                                 end
                             end else begin
                                 state     <= FINAL;
@@ -344,13 +386,13 @@ module equalizer_control #(
                 end
 
                 DONE: begin
-                    if (start_rise && cal_tap < 3'(Taps) && cal_state < 4'(States)) begin
+                    if (start_rise && cal_tap_held < 3'(Taps) && cal_state_held < 4'(States)) begin
                         state         <= CAL_SETTLE;
                         settle_count  <= 5'd1;
                         ready         <= 1'b0;
                         cal_busy      <= 1'b1;
-                        reading_tap   <= cal_tap;
-                        reading_state <= cal_state;
+                        reading_tap   <= cal_tap_held;
+                        reading_state <= cal_state_held;
                         reference     <= 1'b0;
                         search_count  <= '0;
                         result        <= '0;

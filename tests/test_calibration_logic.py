@@ -13,6 +13,7 @@ from benches.calibration_reading import PAIRS, TAPS, TEST_CODE, reading, reading
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "logic" / "equalizer_control.sv", ROOT / "build" / "logic" / "sg13g2_lgcp_1.v",
+           ROOT / "build" / "logic" / "sg13g2_or2_1.v",
            ROOT / "tests" / "cases" / "calibration_replay_tb.sv"]
 PRIMITIVES = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"
 STEP_UV = 1600

@@ -15,6 +15,7 @@ from benches.trim_search import wake_trim
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "logic" / "equalizer_control.sv", ROOT / "build" / "logic" / "sg13g2_lgcp_1.v",
+           ROOT / "build" / "logic" / "sg13g2_or2_1.v",
            ROOT / "tests" / "cases" / "trim_timing_tb.sv"]
 PRIMITIVES = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"
 
