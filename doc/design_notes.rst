@@ -1243,3 +1243,46 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    minutes, so DR-20's aim that every run finishes within half of its
    limit is no longer met by this bench. The cause of the stop at slow has
    not been found yet.
+
+
+12 Power-down with the routed logic
+===================================
+
+12.1 The bench ran the synthesis netlist
+   The power-down row came from the logic's synthesis netlist (863 cells),
+   while the chip holds the routed block. On the routed block of 79519bd
+   the macro drew 15.62 uA at fast and 85 C with the clock running and
+   14.91 uA with it stopped at either level, against 10 uA
+   (``signoff sim signoff/equalizer.toml powerdown --corner fast`` on
+   8a5d74d's bench with 79519bd's logic and flow). The flow had added 192
+   port buffers, a clock tree of 22 sg13g2_buf_16 and 33 sg13g2_buf_8, 83
+   hold delay cells and a synthesis mapped for speed: 1486 cells that leaked
+   12.5 uA from vdig, where the synthesis netlist leaked 5.7 uA. The bench
+   now runs the routed netlist, which make all writes as SPICE on the kit's
+   cells.
+
+12.2 Flow settings alone
+   Placing the project's own gate netlist, without port buffers, with a
+   tree of sg13g2_buf_2 and no dummy loads, and a hold margin of 0.02 ns
+   brought the routed block to 7.4 uA with the clock stopped and 8.0 uA
+   running, about 9.9 and 10.5 uA with the core (a one-off script on the
+   routed netlist, logic alone, ff at 85 C and 1.32 V; not a project
+   bench). About 80 hold delay cells stayed, at 13 nA each, because the
+   customer's inputs may change right at the clock edge and the tree is
+   0.9 ns deep at slow and 0.39 ns at fast, two delay cells deep. Changing
+   the tree's cluster size, buffer distance or buffer sizes moved the count
+   by a few cells. Mapping the logic for leakage instead of area saved
+   0.13 uA, and rewriting the trim's arithmetic in sign and magnitude
+   0.09 uA; neither was kept.
+
+12.3 Latches on the inputs and the clock gate's clock
+   The 38 customer inputs now pass latches open while the gated clock is
+   high. They meet the hold check without delay cells and leak about
+   0.7 uA, where the delay cells leaked 1.0 to 1.4 uA, and they close half
+   a period after the edge, where the constraints already have every input
+   settled. A running clock into the clock gate drew 0.7 uA more, which an
+   OR with pd in front of the gate stops. The OR first added 30 hold delay
+   cells, because it deepened the tree, which the latches removed. The
+   macro now draws 9.08 uA with the clock running and 9.07 uA stopped
+   (``signoff sim signoff/equalizer.toml powerdown --corner fast`` on
+   570f852).

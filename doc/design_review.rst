@@ -354,3 +354,10 @@ test or record shows it.
      - Spreads are taken in absolute weight, and no robust search or
        degeneration trade is made.
      - `make mismatch`
+   * - DR-32
+     - The power-down bench ran the synthesis netlist, while the routed
+       block drew 14.9 uA.
+     - serious
+     - The bench runs the routed block. Input latches, an OR on the clock
+       gate's clock and lean flow settings give 9.1 uA.
+     - powerdown bench

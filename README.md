@@ -86,7 +86,7 @@ The make targets are listed in the table below.
 
 | Target | Does |
 |---|---|
-| `make all` | logic image and gate netlist, kit PCells and the drawn delay line (build/gds), and the compiled Verilog-A model (build/model) |
+| `make all` | logic image and gate netlist, the routed logic block and its SPICE netlist (build/flow), kit PCells and the drawn delay line (build/gds), and the compiled Verilog-A model (build/model) |
 | `make test` | the Python tests and `signoff run` of every configuration in `signoff/` |
 | `make codes TARGET_GHZ=5 CORNER=typical` | tap codes for a notch and the predicted response, from the fit stored at that corner |
 | `make codes TARGET_GHZ=5 CORNER=typical CHECK=1` | the same, then the notch bench on the whole circuit at that corner |
@@ -95,7 +95,7 @@ The make targets are listed in the table below.
 | `make channel` | PRBS7 through a multimode fibre and the equalizer model at typical and slow, into doc/channel.csv |
 | `make plots` | the datasheet's plots from the last sign-off run, doc/amplitude.csv, the drawn line and the typical channel run |
 | `make layout_plot` | doc/delay_line_layout.png from the drawn line |
-| `make flow` | the logic through the stock OpenROAD flow at the slow and fast corners (build/flow), with its slacks and routing violations |
+| `make flow` | the logic's gate netlist through the stock OpenROAD flow at the slow and fast corners (build/flow), with its slacks and routing violations |
 | `make crossed` | the crossed corners, outside CI (signoff/crossed/corners.toml) |
 | `make mismatch` | the notch of mismatch samples at typical 27 C and fast -20 C with nominal and calibrated codes, outside CI, into doc/mismatch.csv and the datasheet's tables (`SAMPLES=`, `JOBS=`); its goal of a 25 dB median with calibrated codes is not met (datasheet, section 4.7) and stands in `signoff/pending` |
 
