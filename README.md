@@ -18,7 +18,7 @@ in_p/n -> input_buffer -> delay_stage -> delay_stage -> delay_stage -> delay_sta
 
 ## Results
 
-The datasheet (doc/datasheet.rst, section 4.1) gives every row's worst figure, its corner and its netlist from the `signoff run` of `.ci/run` on a clean clone of commit 96f9d3d with an empty HOME, which took 4107 s of wall time on 8 cores and ended with SIGNOFF PASS on both configurations. The main figures of that run are listed in the table below.
+The datasheet (doc/datasheet.rst, section 4.1) gives every row's worst figure, its corner and its netlist from the `signoff run` of `.ci/run` on a clean clone of commit 380363c with an empty HOME, which took 2259 s of wall time on 8 cores and ended with SIGNOFF PASS on both configurations. The main figures of that run are listed in the table below.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -30,13 +30,13 @@ The datasheet (doc/datasheet.rst, section 4.1) gives every row's worst figure, i
 | Untrimmed zero-weight feedthrough below full weight at 1 GHz, worst tap, every corner and mismatch | at least 26 dB | 29.451 dB | fast sample 2 | schematic taps, DACs and summer |
 | Output offset magnitude after trim, every corner and mismatch | at most 5 mV | 2.53 mV | fast sample 10 | extracted line, other blocks schematic |
 | From power-down release to bias settled and trim complete, with the logic | at most 2 us | 1.731 us | typical | extracted line, other blocks schematic, logic RTL in co-simulation |
-| Power-down current from every supply, bench reference excluded | at most 10 uA | 8.8478 uA | fast | extracted line, other blocks schematic, logic gates |
-| Active power from every supply | at most 260 mW | 245.62 mW | typical | extracted line, other blocks schematic, logic gates |
+| Power-down current from every supply, bench reference excluded, the worst of the clock running and stopped low or high | at most 10 uA | 9.0799 uA | fast | extracted line, other blocks schematic, routed logic block |
+| Active power from every supply | at most 260 mW | 245.77 mW | typical | extracted line, other blocks schematic, logic gates |
 | Largest collector-emitter voltage of any npn in operation | at most 1.5 V | 1.4074 V | fast temp=-20 | extracted line, other blocks schematic |
 | Phase margin of every Cherry-Hooper shunt loop | at least 45 deg | 76.86 deg | fast temp=-20 | schematic stages with the extracted wire loads |
 | Each tap alone, model against transistors, up to 6 GHz | at most 1.5 dB | 0.0938 dB | fast | Verilog-A model against the extracted line, other blocks schematic |
-| Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 5.1976 ns | slow and fast Liberty | routed gate netlist |
-| Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.1162 ns | slow and fast Liberty | routed gate netlist |
+| Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 0 ns, input latches borrowing | slow and fast Liberty | routed gate netlist |
+| Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.076 ns | slow and fast Liberty | routed gate netlist |
 | Violations left after detailed routing | at most 0 | 0 | routed layout | routed layout |
 | Overshoot at each of the four tap points of the step that 200 mVppd at the pins leaves at the line input, each point loaded by a tap input as in the core, extracted line alone | at most 20 % | 9.028 % | fast temp=-20 | extracted line alone |
 
@@ -101,23 +101,23 @@ The make targets are listed in the table below.
 
 ## CI time
 
-`.ci/run` on a clean clone of commit 96f9d3d with an empty HOME, on an otherwise idle machine, exited 0 after 4107 s of wall time on 8 cores: pytest passed (315 tests, 471 s), the drawn line signed off, and the equalizer met its 25 rows in 2962 s and caught its four planted faults in 662 s after them, with `signoff/pending` holding only the mismatch record's goal, which CI does not run. That is far from the 30 minutes that the design review asks (DR-20), so that target is not met. The runs of 375 CPU minutes in all keep eight cores busy, so the wall time follows the CPU time: the trim bench's thirty mismatch runs (110 minutes), the notch bench at seven corners and temperatures (77 minutes, each fit with the six operating points of the readings' levels), the wake, feedthrough, headroom, model and calibration benches. Against the 293 CPU minutes of 2f54014 that is 82 more (28 %), above the tenth that the weight-calibration work was allowed: the calibration bench (24 minutes), the notch bench (34 more, with its noise runs and the readings' levels), the model bench (12 more, five taps fitted instead of one), and the trim and wake benches on the larger core (16 and 6.5 more). Every run finished within its limit; the longest were a wake run (17.5 of 30 minutes), a notch run (13.8 of 30) and a model run (11.6 of 20). Earlier runs: 2794 s at commit 2f54014, before the test DAC and the weight reading; commit 00c6a2c, started with mismatch samples beside it, lost its notch runs to their limits and exited 1 (doc/design_notes.rst 8.16), after which only the notch bench's fit measures the readings' levels (8.17). doc/design_notes.rst (5.7 and 7.15) gives what was tried to shorten CI. The CPU minutes of each bench in the run of 96f9d3d are listed in the table below (written by `python3 -m doc.bench_minutes`), with the longest single run (span from a run's first file to its last). The flow runs on two threads.
+`.ci/run` on a clean clone of commit 380363c with an empty HOME, on an otherwise idle machine, exited 0 after 2259 s of wall time on 8 cores: pytest passed (319 tests, 191 s), the drawn line signed off, and the equalizer met its 27 rows in 1568 s and caught its four planted faults in 410 s after them, with `signoff/pending` holding only the mismatch record's goal, which CI does not run. That is still above the 30 minutes that the design review asks (DR-20), so that target is not met. The runs took 195 CPU minutes in all, against 375 in the run of 96f9d3d (4107 s), but every bench whose code did not change took about half its earlier CPU time, so the difference is the machine's speed and not a change of the project. The trim bench's thirty mismatch runs (54 minutes) and the notch bench at seven corners and temperatures (39 minutes) are the largest, followed by the wake, feedthrough, headroom, model and calibration benches. `make all` runs the logic's flow on every core before the sign-off (about 1.5 minutes in this run), and the flow bench reads its reports, so it takes no CPU time of its own. Every run finished within its limit; the longest were a wake run (9.8 of 30 minutes), a notch run (7.4 of 30) and a model run (6.0 of 20). Earlier runs: 2794 s at commit 2f54014, before the test DAC and the weight reading; commit 00c6a2c, started with mismatch samples beside it, lost its notch runs to their limits and exited 1 (doc/design_notes.rst 8.16), after which only the notch bench's fit measures the readings' levels (8.17). doc/design_notes.rst (5.7 and 7.15) gives what was tried to shorten CI. The CPU minutes of each bench in the run of 380363c are listed in the table below (written by `python3 -m doc.bench_minutes`), with the longest single run (span from a run's first file to its last).
 
 | Configuration | Bench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|
-| delay_line | line_step | 6 | 1.7 | 0.4 |
-| equalizer | bandwidth | 6 | 2.7 | 0.6 |
-| equalizer | calibration | 3 | 24.2 | 8.1 |
-| equalizer | comparator | 6 | 1.0 | 0.2 |
-| equalizer | feedthrough | 30 | 34.3 | 2.2 |
-| equalizer | flow | 1 | 5.8 | 5.8 |
-| equalizer | headroom | 6 | 32.2 | 5.7 |
+| delay_line | line_step | 6 | 0.8 | 0.2 |
+| equalizer | bandwidth | 6 | 1.3 | 0.3 |
+| equalizer | calibration | 3 | 12.7 | 4.3 |
+| equalizer | comparator | 6 | 0.6 | 0.1 |
+| equalizer | feedthrough | 30 | 18.1 | 1.3 |
+| equalizer | flow | 1 | 0.0 | 0.0 |
+| equalizer | headroom | 6 | 18.0 | 3.3 |
 | equalizer | logic | 1 | 0.0 | 0.0 |
-| equalizer | model | 3 | 24.7 | 11.6 |
-| equalizer | notch | 7 | 77.1 | 13.8 |
-| equalizer | power | 1 | 3.7 | 3.7 |
-| equalizer | powerdown | 1 | 3.7 | 3.7 |
-| equalizer | stability | 6 | 20.6 | 4.3 |
-| equalizer | trim | 30 | 109.6 | 7.7 |
-| equalizer | wake | 3 | 33.9 | 17.5 |
-| all | | 110 | 375.1 | |
+| equalizer | model | 3 | 13.0 | 6.0 |
+| equalizer | notch | 7 | 39.3 | 7.4 |
+| equalizer | power | 1 | 4.4 | 4.4 |
+| equalizer | powerdown | 1 | 2.8 | 2.8 |
+| equalizer | stability | 6 | 10.3 | 2.1 |
+| equalizer | trim | 30 | 54.3 | 3.8 |
+| equalizer | wake | 3 | 19.4 | 9.8 |
+| all | | 110 | 195.1 | |
