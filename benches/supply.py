@@ -218,8 +218,7 @@ def current_figures(tables, mode, vdd, vdig):
                 + average(time, np.abs(table["i_sig_n"]), start, stop))
         stretches[window[0]] = (i_vcc, i_vdig, i_in)
     figures = {"pd_%s_ua" % name: sum(parts) * 1e6 for name, parts in stretches.items()}
-    worst = max(stretches, key=lambda name: sum(stretches[name]))
-    i_vcc, i_vdig, i_in = stretches[worst]
+    i_vcc, i_vdig, i_in = stretches[worst_stretch(figures)]
     figures.update({"pd_vcc_ua": i_vcc * 1e6, "pd_vdig_ua": i_vdig * 1e6, "pd_in_ua": i_in * 1e6,
                     "pd_current_ua": (i_vcc + i_vdig + i_in) * 1e6})
     return figures

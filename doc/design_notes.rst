@@ -1286,3 +1286,13 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    macro now draws 9.08 uA with the clock running and 9.07 uA stopped
    (``signoff sim signoff/equalizer.toml powerdown --corner fast`` on
    570f852).
+
+12.4 Gating check exception lost after floorplan
+   The OR in front of the clock gate gave an inferred gating check on pd
+   with -0.12 ns of setup slack at both corners, because pd may arrive at
+   the half period, when the clock falls. The first exception,
+   ``set_disable_inferred_clock_gating``, stood only in the flow's first
+   SDC, because OpenSTA's write_sdc does not write it, so later stages
+   timed the check again. The exception is now a false path from pd to
+   the OR's B pin, which write_sdc keeps to the final SDC (make flow
+   during the work on 570f852).

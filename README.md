@@ -30,7 +30,7 @@ The datasheet (doc/datasheet.rst, section 4.1) gives every row's worst figure, i
 | Untrimmed zero-weight feedthrough below full weight at 1 GHz, worst tap, every corner and mismatch | at least 26 dB | 29.451 dB | fast sample 2 | schematic taps, DACs and summer |
 | Output offset magnitude after trim, every corner and mismatch | at most 5 mV | 2.53 mV | fast sample 10 | extracted line, other blocks schematic |
 | From power-down release to bias settled and trim complete, with the logic | at most 2 us | 1.731 us | typical | extracted line, other blocks schematic, logic RTL in co-simulation |
-| Power-down current from every supply, bench reference excluded, the worst of the clock running and stopped low or high | at most 10 uA | 9.0799 uA | fast | extracted line, other blocks schematic, routed logic block |
+| Power-down current from every supply, bench reference excluded | at most 10 uA | 9.0799 uA | fast | extracted line, other blocks schematic, routed logic block |
 | Active power from every supply | at most 260 mW | 245.77 mW | typical | extracted line, other blocks schematic, logic gates |
 | Largest collector-emitter voltage of any npn in operation | at most 1.5 V | 1.4074 V | fast temp=-20 | extracted line, other blocks schematic |
 | Phase margin of every Cherry-Hooper shunt loop | at least 45 deg | 76.86 deg | fast temp=-20 | schematic stages with the extracted wire loads |
