@@ -28,8 +28,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CSV = ROOT / "doc" / "channel.csv"
 RESULT = "channel.json"
 
-# 20 Gb/s: a bit spans about the line's four stages, and its Nyquist
-# frequency stays below the last tap's bandwidth at every corner
+# 20 Gb/s: a bit spans about the line's four stages; its 10 GHz Nyquist
+# frequency lies above the last tap's bandwidth at slow 85 C (datasheet,
+# section 4.3)
 BIT_RATE = 20e9
 PERIOD = 1 / BIT_RATE
 SIGMA = 30e-12

@@ -6,6 +6,7 @@
 #
 #     python3 -m doc.rows BUILD_SIGNOFF_FOLDER COMMIT
 
+import csv
 import sys
 import tomllib
 from pathlib import Path
@@ -61,6 +62,12 @@ WHERE = {
 }
 UNIT = {"logic_setup_slack": "ns", "logic_hold_slack": "ns"}
 
+# A row with no limit has no worst side, and the run's table gives its
+# first figure there; such a row is a magnitude, so its greatest figure
+# over the row's corners and samples is shown instead, where values.csv
+# places it.
+NO_LIMIT = "no limit"
+
 
 def read_table(path):
     """Rows of a signoff table.md by their about text, in order."""
@@ -86,12 +93,29 @@ def row_names():
     return names
 
 
+def greatest(folder, name, row):
+    """The row with its greatest figure from values.csv, and where that was."""
+    path = folder / "spec" / "values.csv"
+    with open(path, newline="") as handle:
+        values = [entry for entry in csv.DictReader(handle) if entry["row"] == name]
+    if not values:
+        raise ValueError("%s holds no figures of row %s" % (path, name))
+    top = max(values, key=lambda entry: float(entry["value"]))
+    if float(top["value"]) != float(row["Greatest"]):
+        raise ValueError("%s: greatest figure of %s is %s, the table's %s"
+                         % (path, name, top["value"], row["Greatest"]))
+    return dict(row, Worst=row["Greatest"], Where=top["where"])
+
+
 def config_rows(folder, names):
     rows = []
     for row in read_table(folder / "spec" / "table.md"):
         if row["Row"] not in names:
             raise ValueError("%s: no row is about %r" % (folder, row["Row"]))
-        rows.append((names[row["Row"]], row))
+        name = names[row["Row"]]
+        if row["Limit"] == NO_LIMIT:
+            row = greatest(folder, name, row)
+        rows.append((name, row))
     return rows
 
 
@@ -120,7 +144,7 @@ def render(rows, commit):
             raise ValueError("no netlist given for row %s" % name)
         unit = row["Unit"] or UNIT.get(name, "")
         worst = row["Worst"] + (" " + unit if unit and row["Worst"] else "")
-        limit = row["Limit"] + (" " + unit if unit and row["Limit"] != "no limit" else "")
+        limit = row["Limit"] + (" " + unit if unit and row["Limit"] != NO_LIMIT else "")
         status = row["Status"].replace(" on the schematic", "")
         out += ["   * - " + row["Row"], "     - " + limit, "     - " + cell(worst),
                 "     - " + WHERE.get(name, cell(row["Where"])), "     - " + NETLIST[name], "     - " + status]

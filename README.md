@@ -50,6 +50,8 @@ Tap codes for a notch at a chosen frequency and corner come from the model, whic
 
 With `CHECK=1` it also runs the notch bench at that corner, which fits the model again and simulates the whole circuit with the codes that it chooses. A target outside 4 to 6 GHz, an unknown corner or a corner without a stored fit stops with one line of error.
 
+Codes hold the notch only near the temperature that they were chosen for: on the fits of the CI run of 380363c at typical, the codes chosen at 27 C are predicted to leave 9.4 to 13.4 dB at -20 C and 4.0 to 10.5 dB at 85 C, below the specification's 18 dB (datasheet, section 3.3; predicted by the model, not simulated on transistors). The link chooses codes for the corner and the present temperature (`make codes` with `CORNER` and `TEMP`, from a fit stored at that temperature) and loads new codes with a pulse on pd as the temperature moves.
+
 The model is also written as Verilog-A (`model/equalizer.va`), compiled by OpenVAF into `build/model/equalizer.osdi`. `model/verilog_a.py` writes the SPICE lines of a fitted model at five codes, and `netlist(model, codes, (in_p, in_n, out_p, out_n))` gives the whole equalizer between differential input and output nodes. Its input is terminated by 50 ohm a side, and its output is a differential voltage. A deck that uses it must load the OSDI file.
 
 The test command builds everything and runs the project's tests and its sign-off:
@@ -88,7 +90,7 @@ The make targets are listed in the table below.
 |---|---|
 | `make all` | logic image and gate netlist, the routed logic block and its SPICE netlist (build/flow), kit PCells and the drawn delay line (build/gds), and the compiled Verilog-A model (build/model) |
 | `make test` | the Python tests and `signoff run` of every configuration in `signoff/` |
-| `make codes TARGET_GHZ=5 CORNER=typical` | tap codes for a notch and the predicted response, from the fit stored at that corner |
+| `make codes TARGET_GHZ=5 CORNER=typical` | tap codes for a notch and the predicted response, from the fit stored at that corner and its temperature (`TEMP=` picks a fit stored at another temperature) |
 | `make codes TARGET_GHZ=5 CORNER=typical CHECK=1` | the same, then the notch bench on the whole circuit at that corner |
 | `make codes TARGET_GHZ=5 CORNER=typical CALIBRATION=part.txt` | the same from a part's 65 weight readings, each the mean of 64 (datasheet, section 4.7), taken at that corner and temperature (`TEMP=` picks another stored temperature) |
 | `make amplitude` | notch and tap compression against input amplitude at typical, into doc/amplitude.csv |
