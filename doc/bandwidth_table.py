@@ -14,7 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import ngspice
 from benches.measure import bandwidth_3db
+from benches.post import complex_column
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "bandwidth.rst"
@@ -34,8 +36,8 @@ def from_midband(freq, response):
 
 def figures(path):
     """Gain at 300 MHz over 10 MHz in dB, -3 dB points re 10 MHz and 300 MHz in GHz."""
-    table = np.loadtxt(path, skiprows=1)
-    freq, response = table[:, 0], table[:, 1] + 1j * table[:, 2]
+    table = ngspice.read_table(path, ["frequency", "h_re", "h_im"])
+    freq, response = table["frequency"], complex_column(table, "h")
     if freq[0] > MIDBAND:
         raise SystemExit("%s starts above %g MHz" % (path, MIDBAND / 1e6))
     mid_freq, mid_magnitude = from_midband(freq, response)
@@ -53,10 +55,7 @@ def main(argv):
            "   * - Corner", "     - Gain at 300 MHz over 10 MHz",
            "     - -3 dB point re 10 MHz (rows)", "     - -3 dB point re 300 MHz"]
     for run, label in RUNS:
-        path = spec / run / "bandwidth.dat"
-        if not path.is_file():
-            raise SystemExit("missing %s" % path)
-        rise, low, mid = figures(path)
+        rise, low, mid = figures(spec / run / "bandwidth.dat")
         out += ["   * - " + label, "     - %.2f dB" % rise, "     - %.3f GHz" % low, "     - %.3f GHz" % mid]
     OUTPUT.write_text("\n".join(out) + "\n")
 
