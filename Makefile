@@ -75,7 +75,8 @@ flow: routed
 
 test: pytest signoff
 
-pytest:
+# tests/test_layout_ties.py reads the drawn line
+pytest: $(LAYOUT_GDS)
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, so the line's checks overlap the

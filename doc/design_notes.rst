@@ -1296,3 +1296,23 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    timed the check again. The exception is now a false path from pd to
    the OR's B pin, which write_sdc keeps to the final SDC (make flow
    during the work on 570f852).
+
+
+13 Drawn line against the kit's rules
+=====================================
+
+13.1 Tail channels out of a substrate tie's reach
+   The kit's latch-up rule LU.b keeps every part of N+Activ outside NWell
+   within 20 um of a substrate tie. Each tail half is a 20 um channel
+   whose source rail, the only tie of its row, lies at the near end. On
+   the p side nothing else lay near the far end, which was 20.90 um from
+   a tie in each of the 13 tail rows (``python3 -m layout.ties`` on the
+   GDS of 4bc21b6). The kit's KLayout deck passed it, because it flags
+   only a shape of N+Activ that lies wholly out of reach. The n side's
+   tails reach the bias rows' rails. A substrate tie now runs beyond the
+   far ends of the p side's tails, at the height of the bias rows' rails,
+   and each stage's vss strap joins it. The farthest part of N+Activ now
+   lies 17.02 um from a tie, at the corner of the n side's first series
+   tail. tests/test_layout_ties.py holds the drawn line to the rule. The
+   extraction gives each ib node 0.2 to 0.3 fF more and changes no other
+   net but the dummy's tail (2 aF).

@@ -8,7 +8,10 @@
 # and tail half lies above the columns and the n side is its mirror image
 # below. Signals cross the columns on Metal1 (collector to base) and Metal3
 # (emitters), the p and n rows are joined by vertical Metal2 tracks, and
-# the periphery runs vertical Metal4 over horizontal Metal3.
+# the periphery runs vertical Metal4 over horizontal Metal3. Each tail
+# row's source rail ties the substrate at its channels' near end; a tie
+# beyond their far ends (p side) or the bias rows' rails (n side) keep
+# every part of N+Activ within the 20 um of LU.b (layout/ties.py).
 
 import math
 import os
@@ -179,6 +182,17 @@ class Drawing:
             ends.append((x + strip, y + sign * 0.5))
         return ends, gate, (tie, y + sign * 0.5)
 
+    def substrate_tie(self, left, right, y):
+        """pSD tie to the substrate, 0.6 um high, under Metal1 with a contact every 0.4 um."""
+        self.rect(ACTIV, left, y - 0.3, right, y + 0.3)
+        self.rect(PSD, left - 0.03, y - 0.33, right + 0.03, y + 0.33)
+        self.rect(SUBSTRATE, left, y - 0.3, right, y + 0.3)
+        self.rect(METAL[1], left, y - 0.25, right, y + 0.25)
+        position = left + 0.18
+        while position + 0.08 < right - 0.07:
+            self.contact(position, y)
+            position += 0.4
+
     def nmos_row(self, name, fingers, x, y, flip, width=5.0, length=1.0, bus_to=None, bus_at=None):
         """HV NMOS with its gates joined beyond the far end, sources down to a
         tied vss rail on the near side and drains on a Metal3 bus bus_at from
@@ -199,14 +213,7 @@ class Drawing:
         rail = y - sign * 1.2
         strips = [x + 0.15 + k * pitch for k in range(fingers + 1)]
         right = strips[-1] + 0.35
-        self.rect(ACTIV, x - 0.2, rail - 0.3, right, rail + 0.3)
-        self.rect(PSD, x - 0.23, rail - 0.33, right + 0.03, rail + 0.33)
-        self.rect(SUBSTRATE, x - 0.2, rail - 0.3, right, rail + 0.3)
-        self.rect(METAL[1], x - 0.2, rail - 0.25, right, rail + 0.25)
-        position = x - 0.02
-        while position + 0.08 < right - 0.07:
-            self.contact(position, rail)
-            position += 0.4
+        self.substrate_tie(x - 0.2, right, rail)
         bus = y + sign * (width / 2 if bus_at is None else bus_at)
         for k, strip in enumerate(strips):
             if k % 2 == 0:
@@ -517,6 +524,14 @@ class Drawing:
             self.via(3, -5.0, side * VCC_Y)
             self.via(3, -6.0, side * PDHB_Y)
         self.hwire(3, -1.0, 3 * PITCH + 26.0, -PDH_Y, 0.6)
+
+        # Substrate tie beyond the far ends of the p side's tail channels, at
+        # the height of the bias rows' rails on the n side, so that every part
+        # of their N+Activ lies within 20 um of a tie (LU.b); each stage's vss
+        # strap joins it.
+        self.substrate_tie(TAIL_X["series"] - 0.2, 4 * PITCH + TAIL_X["series"] + TAIL_RAIL, TIE_Y)
+        for k in range(4):
+            self.via(1, k * PITCH + VSS_X, TIE_Y)
         self.hwire(3, VSS_X - 0.5, 4 * PITCH + VSS_X + 0.5, VSS_Y, 1.0)
 
         self.label(2, "in_p", X_IN["p"], CLAMP_TOP)
@@ -529,6 +544,8 @@ class Drawing:
 
 CLAMP_TOP = CLAMP_Y + 0.5
 BIAS_Y = TAIL_Y + 22.8
+TIE_Y = BIAS_Y - 1.2       # far-end substrate tie, p side
+TAIL_RAIL = 0.15 + 5 * 1.38 + 0.35   # a tail row's rail from its origin to its right end
 PDH_Y = BIAS_Y + 7.0
 VSS_Y = TAIL_Y + 22.0
 
