@@ -73,7 +73,7 @@ The folders are listed in the table below.
 | flow/ | the logic's configuration, constraints and run script for the stock OpenROAD flow of the kit |
 | model/ | the equalizer's model: its fit, the tap-code search and the code command, and the Verilog-A model with its parameter writer |
 | benches/ | ngspice decks, command benches, the block simulations that the model is fitted from, the ngspice plumbing and the measurements that they share |
-| layout/ | the delay line's layout script (gdstk), its kit PCells (KLayout) and its picture |
+| layout/ | the delay line's layout script (gdstk), its kit PCells (KLayout), its picture and the measure of its substrate ties' reach (latch-up rule LU.b, each part of N+Activ, which the kit's deck does not judge) |
 | signoff/ | the configurations, the copied limits, the pending list and the crossed corners |
 | tests/ | tests of the measurement, fit and search code; `cases/` and the planted faults in `faults/` |
 | doc/ | datasheet, design review and design notes, the plots and the generators of the datasheet's tables |
