@@ -74,6 +74,7 @@ IB_X = 29.9
 # tail halves side by side, drain bus heights from the near end
 TAIL_X = {"series": 0.6, "sink": 10.6, "follower": 20.6}
 TAIL_BUS = {"follower": 2.0, "series": 4.0, "sink": 6.0}
+RAIL_OVERHANG = 0.2       # an NMOS row's source rail starts this far left of the row's origin
 
 
 def sign_of(polarity):
@@ -92,6 +93,7 @@ class Drawing:
         for cell in devices.cells:
             self.library.add(cell)
         self.top = self.library.new_cell("delay_line")
+        self.p_tail_rails = []    # (left, right) of each p-side tail row's source rail
 
     # ------------------------------------------------------------------
     # Primitives
@@ -213,7 +215,7 @@ class Drawing:
         rail = y - sign * 1.2
         strips = [x + 0.15 + k * pitch for k in range(fingers + 1)]
         right = strips[-1] + 0.35
-        self.substrate_tie(x - 0.2, right, rail)
+        self.substrate_tie(x - RAIL_OVERHANG, right, rail)
         bus = y + sign * (width / 2 if bus_at is None else bus_at)
         for k, strip in enumerate(strips):
             if k % 2 == 0:
@@ -297,8 +299,12 @@ class Drawing:
     def tail(self, x0, role, side, bus_to):
         """One tail half, 5 fingers of 20 um. Every drain bus has its own
         height, so a bus can cross a neighbour on its way to its track."""
-        return self.nmos_row("nmos_tail", 5, x0 + TAIL_X[role], side * TAIL_Y, side < 0, width=20.0,
-                             bus_to=bus_to, bus_at=TAIL_BUS[role])
+        x = x0 + TAIL_X[role]
+        bus, gate_bar, rail, right = self.nmos_row("nmos_tail", 5, x, side * TAIL_Y, side < 0, width=20.0,
+                                                   bus_to=bus_to, bus_at=TAIL_BUS[role])
+        if side > 0:
+            self.p_tail_rails.append((x - RAIL_OVERHANG, right))
+        return bus, gate_bar, rail, right
 
     def tail_services(self, x0, gate_bar, rail, right, ib_x):
         """Ties a tail row's rail to the vss strap and its gates to the ib line."""
@@ -529,7 +535,8 @@ class Drawing:
         # the height of the bias rows' rails on the n side, so that every part
         # of their N+Activ lies within 20 um of a tie (LU.b); each stage's vss
         # strap joins it.
-        self.substrate_tie(TAIL_X["series"] - 0.2, 4 * PITCH + TAIL_X["series"] + TAIL_RAIL, TIE_Y)
+        self.substrate_tie(min(left for left, _ in self.p_tail_rails),
+                           max(right for _, right in self.p_tail_rails), TIE_Y)
         for k in range(4):
             self.via(1, k * PITCH + VSS_X, TIE_Y)
         self.hwire(3, VSS_X - 0.5, 4 * PITCH + VSS_X + 0.5, VSS_Y, 1.0)
@@ -545,7 +552,6 @@ class Drawing:
 CLAMP_TOP = CLAMP_Y + 0.5
 BIAS_Y = TAIL_Y + 22.8
 TIE_Y = BIAS_Y - 1.2       # far-end substrate tie, p side
-TAIL_RAIL = 0.15 + 5 * 1.38 + 0.35   # a tail row's rail from its origin to its right end
 PDH_Y = BIAS_Y + 7.0
 VSS_Y = TAIL_Y + 22.0
 

@@ -16,10 +16,9 @@ import sys
 
 import gdstk
 
-ACTIV = (1, 0)
+from layout.delay_line import ACTIV, NWELL, PSD
+
 NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 
 REACH_UM = 20.0           # LU.b

@@ -2,15 +2,15 @@
 # test_layout_ties.py   Substrate ties within reach in the drawn line
 # ----------------------------------------------------------------------
 
-import os
+from pathlib import Path
 
 import gdstk
 import pytest
 
 from layout import ties
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LINE_GDS = os.path.join(ROOT, "build", "gds", "delay_line.gds")
+ROOT = Path(__file__).resolve().parents[1]
+LINE_GDS = str(ROOT / "build" / "gds" / "delay_line.gds")
 
 
 def write_cell(path, n_activ, tie_boxes, nwell_boxes=()):
