@@ -1313,6 +1313,8 @@ VCE rose from 1.436 V to 1.461 V, now at slow devices with fast passives.
    far ends of the p side's tails, at the height of the bias rows' rails,
    and each stage's vss strap joins it. The farthest part of N+Activ now
    lies 17.02 um from a tie, at the corner of the n side's first series
-   tail. tests/test_layout_ties.py holds the drawn line to the rule. The
-   extraction gives each ib node 0.2 to 0.3 fF more and changes no other
-   net but the dummy's tail (2 aF).
+   tail (the same command on the GDS of 81f2218).
+   tests/test_layout_ties.py holds the drawn line to the rule. Magic's
+   extraction of the drawn line (``signoff run signoff/delay_line.toml
+   --only drawn`` on 4bc21b6 and on 81f2218) gives each ib node 0.2 to
+   0.3 fF more and changes no other net but the dummy's tail (2 aF).
